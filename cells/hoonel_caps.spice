@@ -1,0 +1,58 @@
+* ==============================================================================
+* hoonel_caps.spice    loop capacitors C1, C2 and feed-forward Cff
+* ==============================================================================
+
+.subckt hoonel_caps n1 n2 vin vss
+
+* C1, n1 to ground, 18 units
+XC1_1  n1   vss  cap_cmim w=74u l=74u  $ 74 um square: 8.2 pF a unit, inside the 5625 um2 MIM.g limit
+XC1_2  n1   vss  cap_cmim w=74u l=74u
+XC1_3  n1   vss  cap_cmim w=74u l=74u
+XC1_4  n1   vss  cap_cmim w=74u l=74u
+XC1_5  n1   vss  cap_cmim w=74u l=74u
+XC1_6  n1   vss  cap_cmim w=74u l=74u
+XC1_7  n1   vss  cap_cmim w=74u l=74u
+XC1_8  n1   vss  cap_cmim w=74u l=74u
+XC1_9  n1   vss  cap_cmim w=74u l=74u
+XC1_10 n1   vss  cap_cmim w=74u l=74u
+XC1_11 n1   vss  cap_cmim w=74u l=74u
+XC1_12 n1   vss  cap_cmim w=74u l=74u
+XC1_13 n1   vss  cap_cmim w=74u l=74u
+XC1_14 n1   vss  cap_cmim w=74u l=74u
+XC1_15 n1   vss  cap_cmim w=74u l=74u
+XC1_16 n1   vss  cap_cmim w=74u l=74u
+XC1_17 n1   vss  cap_cmim w=74u l=74u
+XC1_18 n1   vss  cap_cmim w=74u l=74u
+
+* C2, n2 to vin, 18 units, bottom plates on the driven side
+XC2_1  n2   vin  cap_cmim w=74u l=74u  $ equal to C1 for Q = w0 C2/gQ = 2
+XC2_2  n2   vin  cap_cmim w=74u l=74u
+XC2_3  n2   vin  cap_cmim w=74u l=74u
+XC2_4  n2   vin  cap_cmim w=74u l=74u
+XC2_5  n2   vin  cap_cmim w=74u l=74u
+XC2_6  n2   vin  cap_cmim w=74u l=74u
+XC2_7  n2   vin  cap_cmim w=74u l=74u
+XC2_8  n2   vin  cap_cmim w=74u l=74u
+XC2_9  n2   vin  cap_cmim w=74u l=74u
+XC2_10 n2   vin  cap_cmim w=74u l=74u
+XC2_11 n2   vin  cap_cmim w=74u l=74u
+XC2_12 n2   vin  cap_cmim w=74u l=74u
+XC2_13 n2   vin  cap_cmim w=74u l=74u
+XC2_14 n2   vin  cap_cmim w=74u l=74u
+XC2_15 n2   vin  cap_cmim w=74u l=74u
+XC2_16 n2   vin  cap_cmim w=74u l=74u
+XC2_17 n2   vin  cap_cmim w=74u l=74u
+XC2_18 n2   vin  cap_cmim w=74u l=74u
+
+* excess-phase cancellation
+XCff    n1   vin  cap_cmim w=15u l=15u  $ 0.34 pF: cancels the two loop OTAs' 1.6 mrad excess phase at f0, set by sweep
+
+* bottom-plate and strap loads
+Cw_c2_bottom  vin  vss  0.8p  $ Metal5 plates of C2 over substrate
+Cw_n1         n1   vss  0.3p
+Cw_n2         n2   vss  0.3p
+
+* layout coupling from vin and n2 onto n1
+Cw_vin_n1     vin  n1   20f
+
+.ends hoonel_caps
