@@ -10,7 +10,9 @@ CTRL_PORTS      := rst_n strobe en_n2 en_vin en_nbp en_irep
 
 # Yosys mapping
 # opt runs between dfflibmap and abc so that the clock inverters which dfflibmap
-# adds for every falling-edge flop are merged into one.
+# adds for every falling-edge flop are merged into one. A buffer is then put in
+# front of the flop clocks, because a tester strobe with 10 ns edges fed straight
+# to the flops leaves both latches of each flop open long enough to race.
 CTRL_YOSYS = \
 	read_slang rtl/hoonel_ctrl.sv --top hoonel_ctrl; \
 	hierarchy -check -top hoonel_ctrl; \
@@ -19,8 +21,11 @@ CTRL_YOSYS = \
 	opt; \
 	abc -liberty $(CTRL_LIBERTY); \
 	opt_clean -purge; \
-	rename -enumerate; \
 	read_liberty -lib $(CTRL_LIBERTY); \
+	setattr -set clkbuf_sink 1 =sg13g2_df*/w:CLK; \
+	clkbufmap -buf sg13g2_buf_2 X:A; \
+	opt_clean -purge; \
+	rename -enumerate; \
 	check -assert -noinit; \
 	tee -o $(CTRL_BUILD)/hoonel_ctrl.stat stat -liberty $(CTRL_LIBERTY); \
 	write_verilog -noattr -noexpr $(CTRL_BUILD)/hoonel_ctrl.v; \

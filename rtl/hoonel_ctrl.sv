@@ -21,9 +21,12 @@ module hoonel_ctrl (
     logic [3:0] shown;
 
     // View ring, rising strobe edge
+    // The next view is taken from shown rather than from view itself, so that no
+    // flop loads a value launched by the same strobe edge. Hold then has half a
+    // strobe period of margin even with the slow edges of a tester strobe.
     always_ff @(posedge strobe or negedge rst_n)
         if (!rst_n) view <= 4'b0001;
-        else        view <= {view[2:0], view[3]};
+        else        view <= {shown[2:0], shown[3]};
 
     // Shown view, falling strobe edge
     always_ff @(negedge strobe or negedge rst_n)

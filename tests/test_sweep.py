@@ -48,6 +48,21 @@ def test_notch_anywhere_in_a_cell(fraction, depth):
     assert notch_depth_db(sweep) == pytest.approx(depth_true, abs=0.05)
 
 
+@pytest.mark.parametrize("extra_pole", [100.0, 20.0, 5.0])
+def test_notch_with_parasitic_poles(extra_pole):
+    def response(freq):
+        s = 2j * np.pi * np.asarray(freq) / (2 * np.pi * MID_GRID)
+        return (notch(freq, MID_GRID, 2.0, qz_for_depth(35.0)) / (1 + s / extra_pole) ** 2
+                + 0.004 * s / (1 + s / 3.0))
+
+    dense = np.linspace(MID_GRID * 0.97, MID_GRID * 1.03, 600001)
+    index = int(np.argmin(np.abs(response(dense))))
+    depth = 20 * np.log10(abs(response(1.0)) / abs(response(dense[index])))
+    sweep = Sweep(grid(), response(grid()))
+    assert notch_frequency_hz(sweep) == pytest.approx(dense[index], rel=1e-6)
+    assert notch_depth_db(sweep) == pytest.approx(depth, abs=0.01)
+
+
 def test_perfect_zero_reads_deep():
     frequency, deepest = notch_fit(notch_sweep(MID_GRID))
     assert frequency == pytest.approx(MID_GRID, rel=1e-7)
@@ -152,3 +167,10 @@ def test_passband_reads_band_edge():
 def test_passband_band_outside_sweep_fails():
     with pytest.raises(MeasurementError):
         passband_dev_db(notch_sweep(MID_GRID, freq=grid(1.0, 1000.0)))
+
+
+@pytest.mark.parametrize("function", [notch_frequency_hz, notch_depth_db, bandpass_peak_hz,
+                                      lowpass_pole_hz, passband_dev_db])
+def test_no_sweep_fails(function):
+    with pytest.raises(MeasurementError, match="Sweep"):
+        function(None)

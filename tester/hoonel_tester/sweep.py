@@ -48,12 +48,19 @@ class Sweep:
         return np.abs(self.response)
 
 
+def _checked(sweep):
+    if not isinstance(sweep, Sweep):
+        raise MeasurementError(f"expected a Sweep, got {type(sweep).__name__}")
+    return sweep
+
+
 # ------------------------------------------------------------------------------
 # Gain at a frequency
 # ------------------------------------------------------------------------------
 
 def gain_at(sweep, freq_hz):
     """|H| at freq_hz, interpolated in log-log between the two grid points around it."""
+    sweep = _checked(sweep)
     freq_hz = finite_number(freq_hz, "frequency")
     freq = sweep.freq
     if not freq[0] <= freq_hz <= freq[-1]:
@@ -110,8 +117,7 @@ def _local_model(freq, response, window):
         x = (np.asarray(freq_hz) - center) / half
         return (n0 + n1 * x + n2 * x ** 2) / (1 + d1 * x + d2 * x ** 2)
 
-    residual = np.max(np.abs(model(f) - h)) / np.max(np.abs(h))
-    return model, residual
+    return model
 
 
 def _extremum(model, low, high, largest):
@@ -143,6 +149,7 @@ def _extremum(model, low, high, largest):
 
 
 def _resonance_fit(sweep, largest):
+    sweep = _checked(sweep)
     magnitude = sweep.magnitude
     coarse = int(np.argmax(magnitude) if largest else np.argmin(magnitude))
     if coarse in (0, magnitude.size - 1):
@@ -150,7 +157,7 @@ def _resonance_fit(sweep, largest):
         raise MeasurementError(
             f"{what} at the sweep edge ({sweep.freq[coarse]:g} Hz), resonance not inside")
     window = _window(magnitude.size, coarse, FIT_POINTS)
-    model, _ = _local_model(sweep.freq, sweep.response, window)
+    model = _local_model(sweep.freq, sweep.response, window)
     return _extremum(model, sweep.freq[coarse - 1], sweep.freq[coarse + 1], largest)
 
 
@@ -189,6 +196,7 @@ def lowpass_pole_hz(sweep):
     DC is taken as the sign of Re(H) at the first sweep point, and the
     crossing of Re(1/H) through zero is read from a quadratic fit.
     """
+    sweep = _checked(sweep)
     first = sweep.response[0]
     if abs(first.real) <= abs(first.imag):
         raise MeasurementError(
@@ -228,9 +236,7 @@ RESONANCE = {
 def resonance_hz(sweep, kind="notch"):
     if kind not in RESONANCE:
         raise MeasurementError(f"unknown response kind {kind!r} (notch, bandpass or lowpass)")
-    if not isinstance(sweep, Sweep):
-        raise MeasurementError(f"expected a Sweep, got {type(sweep).__name__}")
-    return RESONANCE[kind](sweep)
+    return RESONANCE[kind](_checked(sweep))
 
 
 # ------------------------------------------------------------------------------

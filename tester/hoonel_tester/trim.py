@@ -85,7 +85,10 @@ def trim_search(measure, target_hz, kind="notch", nominal=15, base=88, codes=ran
     target_hz = finite_number(target_hz, "target frequency")
     if target_hz <= 0:
         raise MeasurementError(f"target frequency {target_hz} Hz is not above 0")
-    codes = sorted({int(code) for code in codes})
+    try:
+        codes = sorted({int(code) for code in codes})
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"code range {codes!r} is not a set of integers") from error
     if not codes:
         raise MeasurementError("empty code range")
     if nominal not in codes:

@@ -37,7 +37,10 @@ def read_wrdata(path, names):
     """
     if isinstance(names, str):
         names = [names]
-    names = list(names)
+    try:
+        names = [str(name) for name in names]
+    except TypeError as error:
+        raise MeasurementError(f"vector names {names!r} are not a list of names") from error
     if not names:
         raise MeasurementError("no vector names requested")
 

@@ -1,0 +1,35 @@
+# ==============================================================================
+# trim.py    trim search at 27 C, then notch figures at the corner
+# ==============================================================================
+
+import hoonel_bench as bench
+from hoonel_tester import bandpass_peak_hz, notch_depth_db, notch_frequency_hz, passband_dev_db
+
+
+def body():
+    result = bench.trim_at_27c(sel=0)
+    bench.printed("trim_code", result.code)
+    bench.printed("trim_sweeps", result.sweeps)
+
+    # trim range and untrimmed error at 27 C
+    for code in (0, 31):
+        sweep = bench.ac_sweep(f"range_code{code}", code, 0, temp=27)
+        bench.printed(f"f0_code{code}_50_hz", notch_frequency_hz(sweep))
+    for sel, target in bench.TARGET_HZ.items():
+        sweep = bench.ac_sweep(f"untrimmed_{target:.0f}", bench.NOMINAL_CODE, sel, temp=27)
+        bench.printed(f"f0_untrimmed_{target:.0f}_pct", 100 * (notch_frequency_hz(sweep) / target - 1))
+
+    # trimmed, at the corner's temperature
+    for sel, target in bench.TARGET_HZ.items():
+        responses = bench.node_sweep(f"trimmed_{target:.0f}", result.code, sel, ["out", "xdut.nbp"])
+        notch = responses["out"]
+        f0 = notch_frequency_hz(notch)
+        bench.printed(f"f0_{target:.0f}_hz", f0)
+        bench.printed(f"f0_err_{target:.0f}_pct", abs(100 * (f0 / target - 1)))
+        bench.printed(f"depth_{target:.0f}_db", notch_depth_db(notch))
+        bench.printed(f"bp_offset_{target:.0f}_pct", 100 * (bandpass_peak_hz(responses["xdut.nbp"]) / f0 - 1))
+        if sel == 0:
+            bench.printed("passband_dev_db", passband_dev_db(notch))
+
+
+bench.main(body)
