@@ -3,7 +3,7 @@
 * ==============================================================================
 
 * bench controls
-.param code=15 sel=0 reset_hold=1
+.param code=15 sel=0 reset_hold=1 ramp=0
 .param b4={floor(code/16)}
 .param b3={floor(code/8)-2*floor(code/16)}
 .param b2={floor(code/4)-2*floor(code/8)}
@@ -11,7 +11,7 @@
 .param b0={code-2*floor(code/2)}
 
 * supplies and references
-Vdd    vdd  0    {vdd}
+Vdd    vdd  0    PWL(0 {vdd*(1-ramp)} 100u {vdd})
 Vcm    cm   0    0.45
 Biref  vdd  iref I={10n*(temper+273.15)/300.15}
 

@@ -36,6 +36,11 @@ def environment():
         raise BenchError(f"{missing.args[0]} is not set; run this bench through signoff") from None
 
 
+def db(ratio):
+    import math
+    return 20 * math.log10(ratio)
+
+
 def printed(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 

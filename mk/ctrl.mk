@@ -23,7 +23,7 @@ CTRL_YOSYS = \
 	opt_clean -purge; \
 	read_liberty -lib $(CTRL_LIBERTY); \
 	setattr -set clkbuf_sink 1 =sg13g2_df*/w:CLK; \
-	clkbufmap -buf sg13g2_buf_2 X:A; \
+	clkbufmap -buf sg13g2_buf_2 X:A w:strobe; \
 	opt_clean -purge; \
 	rename -enumerate; \
 	check -assert -noinit; \

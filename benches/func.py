@@ -1,0 +1,37 @@
+# ==============================================================================
+# func.py    whole-circuit transient: tone and mains interferer at the sampler
+# ==============================================================================
+
+from pathlib import Path
+
+import hoonel_bench as bench
+from hoonel_tester import end_of_track_samples, hum_rejection_db, read_wrdata
+
+TONE_HZ = 10.0
+HUM_HZ = 50.0
+AMPLITUDE = 10e-3
+STOP = 0.25
+WINDOW = (0.15, 0.25)
+
+
+def body():
+    result = bench.trim_at_27c(sel=0)
+    bench.printed("trim_code", result.code)
+
+    data = Path(bench.environment()["dir"]) / "func.dat"
+    data.unlink(missing_ok=True)
+    stimulus = (f"Vsig src mid dc 0 SIN(0 {AMPLITUDE} {TONE_HZ})\n"
+                f"Vhum mid cm dc 0 SIN(0 {AMPLITUDE} {HUM_HZ})")
+
+    # from the operating point, sampler running, reset released at 20 us
+    control = f"save v(samp) v(src)\ntran 20u {STOP} 0 50u\nwrdata {data} v(samp)"
+    bench.run("func", bench.deck("func", {"code": result.code, "sel": 0, "reset_hold": 0}, control, elements=stimulus))
+
+    time, vectors = read_wrdata(data, ["v(samp)"])
+    ts, vs = end_of_track_samples(time, vectors["v(samp)"])
+    bench.printed("samples", len(ts))
+    bench.printed("hum_rejection_db", hum_rejection_db(ts, vs, TONE_HZ, HUM_HZ, tone_in=AMPLITUDE,
+                                                       hum_in=AMPLITUDE, window=WINDOW))
+
+
+bench.main(body)
