@@ -10,8 +10,11 @@ ctrl_tgmux: view controller and test multiplexer on transistors
 .include ../build/ctrl/hoonel_ctrl.spice
 .include ../cells/hoonel_tgmux.spice
 
-.option abstol=1e-15
-.option method=gear
+* With the default trtol and reltol, latches in the flops flip between time
+* points (seen at tt and ff), so both are tightened instead of the time step.
+* abstol below 1e-13 stops ss with 'timestep too small'.
+.option abstol=1e-13
+.option method=gear trtol=1 reltol=1e-4
 
 * ------------------------------------------------------------------------------
 * Supplies and sources
@@ -54,16 +57,24 @@ Xctrl  rst_n strobe en_n2 en_vin en_nbp en_irep vdd vss hoonel_ctrl
 Xmux   n2 vin nbp irep tbus atb en_n2 en_vin en_nbp en_irep vdd vss hoonel_tgmux
 
 * ------------------------------------------------------------------------------
-* Gate drive of each switch
+* Enables and gate drive of each switch
 * ------------------------------------------------------------------------------
 * A switch counts as driven by whichever of its two gates is nearer to on,
 * normalised to vdd, so the lag of the local inverters is included.
+Ben2   e_n2   0 v = v(en_n2)   / {vdd}
+Benvin e_vin  0 v = v(en_vin)  / {vdd}
+Benbp  e_nbp  0 v = v(en_nbp)  / {vdd}
+Beirep e_irep 0 v = v(en_irep) / {vdd}
 Bdn2   d_n2   0 v = max(v(en_n2),   {vdd} - v(xmux.en_n2_b))   / {vdd}
 Bdvin  d_vin  0 v = max(v(en_vin),  {vdd} - v(xmux.en_vin_b))  / {vdd}
 Bdnbp  d_nbp  0 v = max(v(en_nbp),  {vdd} - v(xmux.en_nbp_b))  / {vdd}
 Bdirep d_irep 0 v = max(v(en_irep), {vdd} - v(xmux.en_irep_b)) / {vdd}
-Bover  overlap 0 v = max(max(min(v(d_n2), v(d_vin)), min(v(d_n2), v(d_nbp))),
-+                        max(min(v(d_vin), v(d_nbp)), max(min(v(d_irep), v(d_vin)), min(v(d_irep), v(d_nbp)))))
+
+* Conflicting pairs are any two of n2, vin and nbp, and irep with vin or nbp
+Bencon en_conflict 0 v = max(max(min(v(e_n2), v(e_vin)), min(v(e_n2), v(e_nbp))),
++                            max(min(v(e_vin), v(e_nbp)), max(min(v(e_irep), v(e_vin)), min(v(e_irep), v(e_nbp)))))
+Btgcon tg_conflict 0 v = max(max(min(v(d_n2), v(d_vin)), min(v(d_n2), v(d_nbp))),
++                            max(min(v(d_vin), v(d_nbp)), max(min(v(d_irep), v(d_vin)), min(v(d_irep), v(d_nbp)))))
 Bopen  driven  0 v = max(max(v(d_n2), v(d_vin)), max(v(d_nbp), v(d_irep)))
 
 .tran 2n 9.4u
@@ -117,13 +128,23 @@ Bopen  driven  0 v = max(max(v(d_n2), v(d_vin)), max(v(d_nbp), v(d_irep)))
 .meas tran gap_replica_ns   param='(make_replica  - break_replica)  * 1e9'
 .meas tran gap_normal_ns    param='(make_normal   - break_normal)   * 1e9'
 
-* Largest drive of two conflicting switches at once, and of any switch while
-* strobe is high (from 50 ns after each rising edge), fraction of vdd
-.meas tran overlap_max      max v(overlap) from=1.1u to=9.4u
-.meas tran open_max_1       max v(driven)  from=2.05u to=2.39u
-.meas tran open_max_2       max v(driven)  from=3.05u to=3.39u
-.meas tran open_max_3       max v(driven)  from=4.05u to=4.39u
-.meas tran open_max_4       max v(driven)  from=5.05u to=5.39u
+* Largest level of two conflicting enables at once over the whole run, and of
+* two conflicting switch drives outside the reset pulses, fraction of vdd
+.meas tran en_conflict_max  max v(en_conflict) from=1.1u  to=9.4u
+.meas tran tg_conflict_a    max v(tg_conflict) from=1.1u  to=6.55u
+.meas tran tg_conflict_b    max v(tg_conflict) from=6.95u to=8.15u
+.meas tran tg_conflict_max  param='max(tg_conflict_a, tg_conflict_b)'
+.meas tran tg_conflict_rst  max v(tg_conflict) from=6.55u to=6.95u
+
+* Largest switch drive while strobe is high, from 50 ns after each rising edge
+.meas tran open_1           max v(driven) from=2.05u to=2.39u
+.meas tran open_2           max v(driven) from=3.05u to=3.39u
+.meas tran open_3           max v(driven) from=4.05u to=4.39u
+.meas tran open_4           max v(driven) from=5.05u to=5.39u
+.meas tran open_5           max v(driven) from=6.05u to=6.39u
+.meas tran open_6           max v(driven) from=7.05u to=7.39u
+.meas tran open_7           max v(driven) from=8.05u to=8.19u
+.meas tran open_max         param='max(max(max(open_1, open_2), max(open_3, open_4)), max(max(open_5, open_6), open_7))'
 
 * Reset in BYPASS with strobe low, and with strobe high after the next strobe
 .meas tran reset_low_n2     find v(d_n2)       at=6.85u

@@ -10,7 +10,7 @@
 * The NMOS does the conducting at vcm, and tbus is a gate node, so on-resistance
 * does not matter. L = 0.13u is the highest-threshold NMOS in the kit. An open
 * gate sees its own terminals near vcm with the gate at vss (Vgs about -0.45 V),
-* which keeps its leakage in the fA range at every corner.
+* which keeps the leakage of each source node below 1 pA at every corner.
 
 * n2
 XNn2    tbus en_n2     n2  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, lowest leakage and load on n2
@@ -39,7 +39,7 @@ XNInbpb snbp    en_nbp vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0
 * The steering switch is a PMOS with its gate on en_irep. An NMOS to vss would sit
 * at Vgs = 0 in the REPLICA view and take 0.18 nA of the 0.8 nA at ff 70 C. The
 * PMOS is off with Vsg near -0.8 V instead, and when on it holds irep at 0.23 V
-* (ff 70 C) to 0.48 V (ss 0 C), which also keeps the open atb gate at negative Vgs.
+* (ff 70 C) to 0.46 V (ss 0 C), which also keeps the open atb gate at negative Vgs.
 
 XNirep  atb  en_irep   irep vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, carries only 0.8 nA
 XPirep  atb  en_irep_b irep vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, conducts if atb sits high

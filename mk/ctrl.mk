@@ -10,9 +10,9 @@ CTRL_PORTS      := rst_n strobe en_n2 en_vin en_nbp en_irep
 
 # Yosys mapping
 # opt runs between dfflibmap and abc so that the clock inverters which dfflibmap
-# adds for every falling-edge flop are merged into one. A buffer is then put in
-# front of the flop clocks, because a tester strobe with 10 ns edges fed straight
-# to the flops leaves both latches of each flop open long enough to race.
+# adds for the falling-edge flops merge into one. clkbufmap then puts one buffer
+# on strobe ahead of every flop and that inverter, so the flops see sharp edges
+# whatever the edge rate of the tester strobe.
 CTRL_YOSYS = \
 	read_slang rtl/hoonel_ctrl.sv --top hoonel_ctrl; \
 	hierarchy -check -top hoonel_ctrl; \

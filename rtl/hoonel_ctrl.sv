@@ -11,7 +11,7 @@ module hoonel_ctrl (
     output logic en_irep
 );
 
-    // One-hot view codes
+    // Bit of each view in the one-hot registers
     localparam int NORMAL   = 0;
     localparam int BYPASS   = 1;
     localparam int BANDPASS = 2;
@@ -21,9 +21,9 @@ module hoonel_ctrl (
     logic [3:0] shown;
 
     // View ring, rising strobe edge
-    // The next view is taken from shown rather than from view itself, so that no
-    // flop loads a value launched by the same strobe edge. Hold then has half a
-    // strobe period of margin even with the slow edges of a tester strobe.
+    // The next view is taken from shown rather than from view itself, so no flop
+    // loads a value launched by its own clock edge and every path is a half-period
+    // path with no hold exposure.
     always_ff @(posedge strobe or negedge rst_n)
         if (!rst_n) view <= 4'b0001;
         else        view <= {shown[2:0], shown[3]};
@@ -36,7 +36,8 @@ module hoonel_ctrl (
     // Gate enables
     // A gate closes only while view and shown agree on its view. Every product term
     // below has exactly one input that can change at any one strobe edge, so the
-    // enables cannot glitch and the two views never overlap.
+    // enables cannot glitch there and two views never overlap. A reset out of
+    // REPLICA may open n2 for a moment, which closes no second gate.
     assign en_vin  = view[BYPASS]   & shown[BYPASS];
     assign en_nbp  = view[BANDPASS] & shown[BANDPASS];
     assign en_irep = view[REPLICA]  & shown[REPLICA];
