@@ -24,10 +24,15 @@ def body():
                 f"Vhum mid cm dc 0 SIN(0 {AMPLITUDE} {HUM_HZ})")
 
     # from the operating point, sampler running, reset released at 20 us
-    control = f"save v(samp) v(src)\ntran 20u {STOP} 0 50u\nwrdata {data} v(samp)"
+    control = f"save v(samp) v(xdut.en_n2) v(xdut.en_vin)\ntran 20u {STOP} 0 50u\nwrdata {data} v(samp) v(xdut.en_n2) v(xdut.en_vin)"
     bench.run("func", bench.deck("func", {"code": result.code, "sel": 0, "reset_hold": 0}, control, elements=stimulus))
 
-    time, vectors = read_wrdata(data, ["v(samp)"])
+    time, vectors = read_wrdata(data, ["v(samp)", "v(xdut.en_n2)", "v(xdut.en_vin)"])
+
+    # the controller must hold NORMAL once reset is released
+    settled = time > 50e-6
+    bench.printed("en_n2_min_v", vectors["v(xdut.en_n2)"][settled].min())
+    bench.printed("en_vin_max_v", vectors["v(xdut.en_vin)"][settled].max())
     ts, vs = end_of_track_samples(time, vectors["v(samp)"])
     bench.printed("samples", len(ts))
     bench.printed("hum_rejection_db", hum_rejection_db(ts, vs, TONE_HZ, HUM_HZ, tone_in=AMPLITUDE,

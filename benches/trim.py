@@ -11,13 +11,16 @@ def body():
     bench.printed("trim_code", result.code)
     bench.printed("trim_sweeps", result.sweeps)
 
-    # trim range and untrimmed error at 27 C
-    for code in (0, 31):
-        sweep = bench.ac_sweep(f"range_code{code}", code, 0, temp=27)
-        bench.printed(f"f0_code{code}_50_hz", notch_frequency_hz(sweep))
+    # untrimmed error and trim range at 27 C
+    nominal = {}
     for sel, target in bench.TARGET_HZ.items():
         sweep = bench.ac_sweep(f"untrimmed_{target:.0f}", bench.NOMINAL_CODE, sel, temp=27)
-        bench.printed(f"f0_untrimmed_{target:.0f}_pct", 100 * (notch_frequency_hz(sweep) / target - 1))
+        nominal[sel] = notch_frequency_hz(sweep)
+        bench.printed(f"f0_untrimmed_{target:.0f}_pct", 100 * (nominal[sel] / target - 1))
+    for code, side in ((0, "low"), (31, "high")):
+        f0 = notch_frequency_hz(bench.ac_sweep(f"range_code{code}", code, 0, temp=27))
+        bench.printed(f"f0_code{code}_50_hz", f0)
+        bench.printed(f"trim_span_{side}", f0 / nominal[0])
 
     # trimmed, at the corner's temperature
     for sel, target in bench.TARGET_HZ.items():

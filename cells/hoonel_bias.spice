@@ -28,11 +28,11 @@ XS2    d2     trim2 dac   vss  sg13_lv_nmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.2
 XS3    d3     trim3 dac   vss  sg13_lv_nmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XS4    d4     trim4 dac   vss  sg13_lv_nmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 
-* trimmed current to the tail diode, 8/9 sets f0 at code 15
-XN1    m1     m1    vss   vss  sg13_lv_nmos w=4.5u l=20u ng=9 ad=0.77p as=0.77p pd=5.6u ps=5.6u  $ nine 0.5u/20u units
-XN1c   dac    dac   m1    vss  sg13_lv_nmos w=4.5u l=20u ng=9 ad=0.77p as=0.77p pd=5.6u ps=5.6u
-XN1o   o1     m1    vss   vss  sg13_lv_nmos w=4u l=20u ng=8 ad=0.68p as=0.68p pd=5.1u ps=5.1u  $ eight units
-XN1oc  vbp    dac   o1    vss  sg13_lv_nmos w=4u l=20u ng=8 ad=0.68p as=0.68p pd=5.1u ps=5.1u
+* trimmed current to the tail diode, 7/8 sets f0 at code 15
+XN1    m1     m1    vss   vss  sg13_lv_nmos w=4u l=20u ng=8 ad=0.68p as=0.68p pd=5.1u ps=5.1u  $ eight 0.5u/20u units
+XN1c   dac    dac   m1    vss  sg13_lv_nmos w=4u l=20u ng=8 ad=0.68p as=0.68p pd=5.1u ps=5.1u
+XN1o   o1     m1    vss   vss  sg13_lv_nmos w=3.5u l=20u ng=7 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ seven units
+XN1oc  vbp    dac   o1    vss  sg13_lv_nmos w=3.5u l=20u ng=7 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
 * tail diode, 12 units at 50 Hz and 10 at 60 Hz
 XP1    vbp    vbp   vdd   vdd  sg13_lv_pmos w=5u l=20u ng=10 ad=1.7p as=1.7p pd=10.7u ps=10.7u  $ 10 OTA tail units
@@ -43,24 +43,12 @@ XS60   s60    sel60 vbp   vdd  sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1
 XPr1a  r1     vbp   vdd   vdd  sg13_lv_pmos w=0.5u l=20u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ two tail units in series give I_u/2
 XPr1b  vcn    vbp   r1    vdd  sg13_lv_pmos w=0.5u l=20u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XNrc   vcn    vcn   nr    vss  sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ copy of the OTA cascode at its current
-XNr1_1   nr      nr    nr1_1   vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  $ two copies of the OTA mirror diode at I_u/4 each
-XNr1_2   nr1_1   nr    nr1_2   vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XNr1_3   nr1_2   nr    nr1_3   vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XNr1_4   nr1_3   nr    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XNr2_1   nr      nr    nr2_1   vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XNr2_2   nr2_1   nr    nr2_2   vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XNr2_3   nr2_2   nr    nr2_3   vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XNr2_4   nr2_3   nr    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XNr1     nr     nr    vss    hoonel_nstack  $ two copies of the OTA mirror diode at I_u/4 each
+XNr2     nr     nr    vss    hoonel_nstack
 
 * vcp replica
-XNs1_1   ns      nr    ns1_1   vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  $ cascoded like the OTA, so Vds equals the diode's
-XNs1_2   ns1_1   nr    ns1_2   vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XNs1_3   ns1_2   nr    ns1_3   vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XNs1_4   ns1_3   nr    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XNs2_1   ns      nr    ns2_1   vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XNs2_2   ns2_1   nr    ns2_2   vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XNs2_3   ns2_2   nr    ns2_3   vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XNs2_4   ns2_3   nr    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XNs1     ns     nr    vss    hoonel_nstack  $ cascoded like the OTA, so Vds equals the diode's
+XNs2     ns     nr    vss    hoonel_nstack
 XNsc   vcp    vcn   ns    vss  sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XPq    pq     vcp   vdd   vdd  sg13_lv_pmos w=0.4u l=30u ad=0.14p as=0.14p pd=1.48u ps=1.48u  $ 1/10 of the cascode's squares: about 3 UT across the load mirror
 XPd    vcp    vcp   pq    vdd  sg13_lv_pmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ copy of the OTA PMOS cascode

@@ -45,7 +45,7 @@ XC2_17 n2   vin  cap_cmim w=74u l=74u
 XC2_18 n2   vin  cap_cmim w=74u l=74u
 
 * excess-phase cancellation
-XCff    n1   vin  cap_cmim w=15u l=15u  $ 0.34 pF: cancels the two loop OTAs' 1.6 mrad excess phase at f0, set by sweep
+XCff    n1   vin  cap_cmim w=28u l=27u  $ 1.1 pF: cancels the loop OTAs' excess phase at f0, set by a depth sweep at tt
 
 * bottom-plate and strap loads
 Cw_c2_bottom  vin  vss  0.8p  $ Metal5 plates of C2 over substrate

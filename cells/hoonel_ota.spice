@@ -13,39 +13,15 @@ XM1b  nx    inp  cs   cs   sg13_lv_pmos w=5u l=10u ad=1.7p as=1.7p pd=10.68u ps=
 XM2a  nb    inn  cs   cs   sg13_lv_pmos w=5u l=10u ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XM2b  ny    inn  cs   cs   sg13_lv_pmos w=5u l=10u ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
-* recycling mirrors 1:3, each unit a stack of four short devices
-XM3a_1   na      na    m3a_1   vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  $ L = 0.13u has the highest threshold of the lv NMOS, and the stack keeps Vgs near 0.23 V at 0.2 nA
-XM3a_2   m3a_1   na    m3a_2   vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM3a_3   m3a_2   na    m3a_3   vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM3a_4   m3a_3   na    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM3b1_1  ny      na    m3b1_1  vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  $ three repeated units for the 1:3 ratio
-XM3b1_2  m3b1_1  na    m3b1_2  vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM3b1_3  m3b1_2  na    m3b1_3  vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM3b1_4  m3b1_3  na    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM3b2_1  ny      na    m3b2_1  vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM3b2_2  m3b2_1  na    m3b2_2  vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM3b2_3  m3b2_2  na    m3b2_3  vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM3b2_4  m3b2_3  na    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM3b3_1  ny      na    m3b3_1  vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM3b3_2  m3b3_1  na    m3b3_2  vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM3b3_3  m3b3_2  na    m3b3_3  vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM3b3_4  m3b3_3  na    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM4a_1   nb      nb    m4a_1   vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM4a_2   m4a_1   nb    m4a_2   vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM4a_3   m4a_2   nb    m4a_3   vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM4a_4   m4a_3   nb    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM4b1_1  nx      nb    m4b1_1  vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM4b1_2  m4b1_1  nb    m4b1_2  vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM4b1_3  m4b1_2  nb    m4b1_3  vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM4b1_4  m4b1_3  nb    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM4b2_1  nx      nb    m4b2_1  vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM4b2_2  m4b2_1  nb    m4b2_2  vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM4b2_3  m4b2_2  nb    m4b2_3  vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM4b2_4  m4b2_3  nb    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM4b3_1  nx      nb    m4b3_1  vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM4b3_2  m4b3_1  nb    m4b3_2  vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM4b3_3  m4b3_2  nb    m4b3_3  vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XM4b3_4  m4b3_3  nb    vss     vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+* recycling mirrors 1:3, each unit a hoonel_nstack
+XM3a     na     na    vss    hoonel_nstack  $ short-device stack, so the diode stays saturated at 0.2 nA
+XM3b1    ny     na    vss    hoonel_nstack  $ three repeated units for the 1:3 ratio
+XM3b2    ny     na    vss    hoonel_nstack
+XM3b3    ny     na    vss    hoonel_nstack
+XM4a     nb     nb    vss    hoonel_nstack
+XM4b1    nx     nb    vss    hoonel_nstack
+XM4b2    nx     nb    vss    hoonel_nstack
+XM4b3    nx     nb    vss    hoonel_nstack
 
 * NMOS cascodes
 XM5   nd    vcn  nx   vss  sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ replica sets nx and ny equal to the diode nodes
