@@ -5,7 +5,7 @@
 .subckt hoonel_ota inp inn out vbp vcp vcn vdd vss
 
 * tail
-XMt   cs    vbp  vdd  vdd  sg13_lv_pmos w=0.5u l=20u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ one bias unit: 0.78 nA at the P1 density
+XMt   cs    vbp  vdd  vdd  sg13_lv_pmos w=0.5u l=20u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ one unit of the P1 tail diode, 0.74 nA at code 15
 
 * input pair, split for recycling, wells on cs
 XM1a  na    inp  cs   cs   sg13_lv_pmos w=5u l=10u ad=1.7p as=1.7p pd=10.68u ps=10.68u  $ 50 um2 a half: flicker and offset

@@ -14,7 +14,7 @@ The loop holds two integrators. C1 (148 pF) is grounded at n1, and C2 (148 pF) f
 
     H(s) = (s^2 C1 C2 + g1 g2) / (s^2 C1 C2 + s gQ C1 + g1 g2),   w0 = g/C,   Q = 2
 
-Every gm cell is the same unit OTA (hoonel_ota), a PMOS-input recycling folded cascode with 1:3 NMOS mirrors. All of its devices run in weak inversion, so the transconductance tracks the PTAT reference current. A band-pass tap of two more units drives nbp = vin - n2, whose peak lies at the pole frequency. Cff (0.34 pF from vin to n1) cancels the excess phase of the loop OTAs. A two-stage Miller follower with an rppd and cap_cmim low-pass (1.0 MOhm, 60.5 pF) drives the ADC sampler, and a transmission-gate multiplexer puts n2, vin or nbp on the buffer input.
+Every gm cell is the same unit OTA (hoonel_ota), a PMOS-input recycling folded cascode with 1:3 NMOS mirrors. All of its devices run in weak inversion, so the transconductance tracks the PTAT reference current. A band-pass tap of two more units drives nbp = vin - n2, whose peak lies at the pole frequency. Cff (1.1 pF from vin to n1) cancels the excess phase of the loop OTAs. A two-stage Miller follower with an rppd and cap_cmim low-pass (1.0 MOhm, 60.5 pF) drives the ADC sampler, and a transmission-gate multiplexer puts n2, vin or nbp on the buffer input.
 
 2. Ports
 --------
@@ -45,11 +45,12 @@ Each block is one hand-written SPICE file in cells/, except the controller, whic
 ============== ===================================================================
 cell           content
 ============== ===================================================================
-hoonel_ota     unit OTA, 0.84 nA tail, 26 nS at tt, input wells on the common
-               source, mirror units of four 0.3u/0.13u NMOS in series
-hoonel_bias    cascoded iref mirror, 5-bit DAC (88 + code)/103, 12:10 tail diode
-               for sel60, replica stacks for vcn and vcp, irep and buffer bias
-hoonel_caps    C1 and C2 of 18 cap_cmim units of 74 x 74 um, Cff 15 x 15 um
+hoonel_ota     unit OTA, 0.74 nA tail, 23.4 nS at tt, input wells on the common
+               source, mirror units of hoonel_nstack
+hoonel_nstack  NMOS mirror unit, twelve 0.9u/0.13u devices in series
+hoonel_bias    cascoded iref mirror, 5-bit DAC (88 + code)/103, 7:8 mirror,
+               12:10 tail diode for sel60, replica stacks for vcn and vcp, irep and buffer bias
+hoonel_caps    C1 and C2 of 18 cap_cmim units of 74 x 74 um, Cff 28 x 27 um
 hoonel_biquad  five loop units, two tap units and the capacitors
 hoonel_buffer  PMOS-input Miller follower, 140 nA, with the rppd/cap_cmim low-pass
 hoonel_tgmux   four transmission gates with local inverters
@@ -87,6 +88,6 @@ RESULTS_TABLE
 
 The trim law is (88 + code)/103 with code 15 nominal instead of (97 + code)/111 with code 14. With capacitance -10 %, slope factor -3 % and mirror +2 %, f0 is 16.8 % high, which code 0 of the old law could not reach.
 
-The recycling mirrors are stacks of four 0.3u/0.13u devices instead of 13 um2 long devices, for the reason given in section 3. This puts the mirror pole near 36 kHz, so the excess phase is 1.6 mrad at 50 Hz and Cff is 0.34 pF instead of about 3 pF. The short stacks carry much more flicker noise, which is why the noise rows are not met (doc/notes/noise-attempt-1.md).
+The recycling mirrors are stacks of twelve 0.9u/0.13u devices (1.4 um2 of gate) instead of 13 um2 long devices, for the reason given in section 3. The unit OTA's transconductance pole lies near 12 kHz, its excess phase is 4.3 mrad at 50 Hz, and Cff is 1.1 pF instead of about 3 pF. A first cut with four 0.3u/0.13u devices was 60 % noisier (doc/notes/noise-attempts.md).
 
 The psrr bench runs the trim search first and measures at the code found for its corner and seed, because a biquad left at the nominal code sees its band-pass peak away from 50 Hz at the corners.

@@ -18,10 +18,10 @@ The plan was broken by hand calculation before design work started. The table be
 |     | -27.5 dB vdd-to-out at fast_hot      |          | common source                           | the drawn core                            |
 +-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
 | R2  | Cff from a formula with wrong units  | medium   | Cff is set by the depth at tt. The unit | trim bench depth_50/60. The unit-OTA      |
-|     | cancels nothing                      |          | OTA's excess phase is 1.6 mrad at 50 Hz | bench printing excess phase is a scratch  |
+|     | cancels nothing                      |          | OTA's excess phase is 4.3 mrad at 50 Hz | bench printing excess phase is a scratch  |
 |     |                                      |          | because the short mirror stacks put the | run, not yet a signoff bench. Cff must be |
-|     |                                      |          | mirror pole near 36 kHz, so Cff is      | set again on the extracted core           |
-|     |                                      |          | 0.34 pF and not 3 pF                    |                                           |
+|     |                                      |          | mirror pole near 12 kHz, so Cff is      | set again on the extracted core           |
+|     |                                      |          | 1.1 pF and not 3 pF                     |                                           |
 +-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
 | R3  | Trim step of 1.85 % near the fast    | medium   | Linear DAC, now (88 + code)/103 (C1)    | trim bench f0_code0_50_hz and             |
 |     | corner's code                        |          |                                         | f0_code31_50_hz, f0_50/60 at every corner |

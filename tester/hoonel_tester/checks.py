@@ -48,3 +48,14 @@ def paired(first, second, first_name, second_name):
     if first.size != second.size:
         raise MeasurementError(
             f"{first_name} has {first.size} points but {second_name} has {second.size}")
+
+
+def interval(pair, name, edge_name):
+    """(low, high) from a pair of finite numbers with low < high."""
+    try:
+        low, high = (finite_number(edge, edge_name) for edge in pair)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{name} {pair!r} is not a pair of {edge_name}s") from error
+    if not low < high:
+        raise MeasurementError(f"{name} {pair!r} has its edges out of order")
+    return low, high

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .checks import ascending, finite_array, finite_number, paired
+from .checks import ascending, finite_array, finite_number, interval, paired
 from .errors import MeasurementError
 from .wrdata import read_wrdata
 
@@ -251,12 +251,7 @@ def passband_dev_db(sweep, bands=((0.5, 25.0), (120.0, 250.0)), ref_hz=1.0):
         raise MeasurementError("no pass bands given")
     worst = 0.0
     for band in bands:
-        try:
-            low, high = (finite_number(edge, "band edge") for edge in band)
-        except (TypeError, ValueError) as error:
-            raise MeasurementError(f"pass band {band!r} is not a pair of edges") from error
-        if not low < high:
-            raise MeasurementError(f"pass band {band!r} has its edges out of order")
+        low, high = interval(band, "pass band", "band edge")
         inside = sweep.freq[(sweep.freq > low) & (sweep.freq < high)]
         for freq_hz in [low, *inside, high]:
             worst = max(worst, abs(gain_db(sweep, freq_hz) - reference))

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from .checks import ascending, finite_array, finite_number, paired
+from .checks import ascending, finite_array, finite_number, interval, paired
 from .errors import MeasurementError
 
 SETTLE_CONFIRM = 3
@@ -79,12 +79,7 @@ def tone_amplitudes(ts, vs, freqs_hz, window):
     vs = finite_array(vs, "sample value", min_length=2)
     paired(ts, vs, "sample time", "sample value")
     ascending(ts, "sample time")
-    try:
-        start, stop = (finite_number(edge, "window edge") for edge in window)
-    except (TypeError, ValueError) as error:
-        raise MeasurementError(f"window {window!r} is not a pair of times") from error
-    if not start < stop:
-        raise MeasurementError(f"window {window!r} has its edges out of order")
+    start, stop = interval(window, "window", "window edge")
     freqs_hz = [finite_number(freq, "tone frequency") for freq in freqs_hz]
 
     inside = (ts >= start) & (ts <= stop)

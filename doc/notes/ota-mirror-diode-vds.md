@@ -12,6 +12,6 @@ Long lv NMOS devices have a very low threshold (reverse short-channel effect). A
 
 Each mirror unit is a stack of four 0.3u/0.13u devices. Minimum length has the highest threshold of the lv NMOS, and the stack lowers the squares, so the diode sits at 230 mV at tt 27 C, 169 mV at tt 70 C, 94 mV at ff 70 C and 350 mV at ss 0 C. The replica in hoonel_bias holds the folding nodes at the diode voltage, so the ratio does not depend on saturation. The transconductance became 26.4, 26.2 and 25.6 nS at tt 0, 27 and 70 C, 27.0 nS at ff 70 C and 26.4 nS at ss 0 C.
 
-## 4. Open
+## 4. Later change
 
-The short stacks carry much more flicker noise than long devices (see noise-attempt-1.md), and the 2.5 % fall of transconductance from 27 to 70 C is still above the 1.2 % drift term of the frequency budget.
+The four-device stacks carried too much flicker noise (noise-attempts.md). hoonel_nstack now holds twelve 0.9u/0.13u devices with the same squares. With it the transconductance at code 15 is 23.5, 23.4 and 23.3 nS at tt 0, 27 and 70 C (scratch runs), so the drift at tt is 0.4 %. At ff it rises 7.5 % from 27 to 70 C (fast-hot-f0-drift.md).
