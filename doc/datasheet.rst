@@ -58,7 +58,7 @@ hoonel_ctrl    test-mode controller, 18 cells of sg13g2_stdcell
 hoonel         top level
 ============== ===================================================================
 
-The lv NMOS of this PDK has a very low threshold at long channel length. A 0.5u/20u diode at 0.2 nA sits at 67 mV at 27 C and 12 mV at ff 70 C, far below saturation, and its output conductance then lowers the mirror ratio. The recycling mirrors therefore use stacks of minimum-length devices, whose threshold is highest, and the replica in hoonel_bias holds the folding nodes at the diode voltage, so the 1:3 ratio does not depend on saturation. The iref and DAC mirrors carry 10 nA and are cascoded, because drain-induced barrier lowering otherwise adds 19 % a mirror.
+The lv NMOS of this PDK has a very low threshold at long channel length. A 0.5u/20u diode at 0.2 nA sits at 67 mV at 27 C and 12 mV at ff 70 C, far below saturation, and its output conductance then lowers the mirror ratio. The recycling mirrors therefore use stacks of minimum-length devices, whose threshold is highest, and the replica in hoonel_bias holds the folding nodes at the diode voltage, so the 1:3 ratio does not depend on saturation. The iref and DAC mirrors carry 10 nA and are cascoded, because drain-induced barrier lowering otherwise adds 19 % a mirror. A scratch AC run of hoonel_bias with one hoonel_ota (code 15, output held at 0.45 V, schematic) gives a transconductance of 23.4 nS at tt 27 C and 23.3 nS at tt 70 C, but it rises 7.5 % from 27 to 70 C at ff, because the bias current itself then grows faster than the PTAT reference; that drift is the open f0 miss at fast_hot (doc/notes/fast-hot-f0-drift.md).
 
 4. Trim and test mode
 ---------------------

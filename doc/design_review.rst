@@ -64,10 +64,10 @@ The second review worked three more cases through the plan. Each held for the pl
 +-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
 | id  | failing case                         | severity | fix                                     | covered by                                |
 +=====+======================================+==========+=========================================+===========================================+
-| C1  | Capacitance -10 %, slope factor      | medium   | DAC (88 + code)/103 with code 15        | trim bench f0_code0_50_hz against the     |
-|     | -3 % and mirror +2 % put f0 16.8 %   |          | nominal, spanning 0.854 to 1.155        | untrimmed f0, at every corner             |
-|     | high, beyond code 0 of (97 + code)   |          |                                         |                                           |
-|     | /111, so the notch stays 2.1 % high  |          |                                         |                                           |
+| C1  | Capacitance -10 %, slope factor      | medium   | DAC (88 + code)/103 with code 15        | own rows trim_span_low (at most 0.856)    |
+|     | -3 % and mirror +2 % put f0 16.8 %   |          | nominal, spanning 0.854 to 1.155        | and trim_span_high (at least 1.149): f0   |
+|     | high, beyond code 0 of (97 + code)   |          |                                         | at codes 0 and 31 over the nominal f0,    |
+|     | /111, so the notch stays 2.1 % high  |          |                                         | trim bench, every corner and seed         |
 +-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
 | C2  | A production trim on the band-pass   | medium   | The notch at out is the only production | datasheet, section 4                      |
 |     | view leaves the notch up to 0.7 %    |          | trim measurement. The band-pass view is |                                           |

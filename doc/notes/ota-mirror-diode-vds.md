@@ -14,4 +14,4 @@ Each mirror unit is a stack of four 0.3u/0.13u devices. Minimum length has the h
 
 ## 4. Later change
 
-The four-device stacks carried too much flicker noise (noise-attempts.md). hoonel_nstack now holds twelve 0.9u/0.13u devices with the same squares. With it the transconductance at code 15 is 23.5, 23.4 and 23.3 nS at tt 0, 27 and 70 C (scratch runs), so the drift at tt is 0.4 %. At ff it rises 7.5 % from 27 to 70 C (fast-hot-f0-drift.md).
+The four-device stacks carried too much flicker noise (noise-attempts.md). hoonel_nstack now holds twelve 0.9u/0.13u devices with the same squares. With it and the committed hoonel_bias, the transconductance at code 15 is 23.5, 23.4 and 23.3 nS at tt 0, 27 and 70 C (scratch runs), a drift of 0.4 % at tt, and it rises 7.5 % from 27 to 70 C at ff. Most of that flatness at tt comes from a drift of about +3 % of the bias, which cancels a -3.4 % drift of the OTA itself (fast-hot-f0-drift.md).
