@@ -56,8 +56,3 @@ XCs    samp 0    cap_cmim w=36.5u l=36.5u
 
 * device under test
 Xdut   vdd 0 vin cm iref out atb trim4 trim3 trim2 trim1 trim0 sel60 rst_n strobe hoonel
-
-* operating point start near normal operation, because Newton from zero
-* runs into NaN on some mismatch samples
-.nodeset v(vin)=0.45 v(xdut.n1)=0.45 v(xdut.n2)=0.45 v(xdut.nbp)=0.45 v(xdut.tbus)=0.45 v(out)=0.45
-.nodeset v(xdut.vbp)=0.9 v(xdut.vcp)=0.9 v(xdut.vcn)=0.33 v(iref)=0.42

@@ -25,7 +25,7 @@ def body():
 
     # from the operating point, sampler running, reset released at 20 us
     control = f"save v(samp) v(xdut.en_n2) v(xdut.en_vin)\ntran 20u {STOP} 0 50u\nwrdata {data} v(samp) v(xdut.en_n2) v(xdut.en_vin)"
-    bench.run("func", bench.deck("func", {"code": result.code, "sel": 0, "reset_hold": 0}, control, elements=stimulus))
+    bench.run_from_start("func", {"code": result.code, "sel": 0, "reset_hold": 0}, control, elements=stimulus)
 
     time, vectors = read_wrdata(data, ["v(samp)", "v(xdut.en_n2)", "v(xdut.en_vin)"])
 

@@ -49,15 +49,21 @@ def printed(name, value):
 # Decks
 # ------------------------------------------------------------------------------
 
-def deck(title, params, control, temp=None, elements=""):
-    """A whole-circuit deck around the fixture, with the corner's header and cells."""
+def deck(title, params, control, temp=None, elements="", start=None, options="", header=None):
+    """A whole-circuit deck around the fixture, with the corner's header and cells.
+
+    start names a .nodeset file for the operating point; without it the deck takes
+    the fixture's few nodesets (benches/nodeset.inc)."""
     env = environment()
     lines = [f"* {title}",
-             f".include {env['header']}",
+             f".include {header or env['header']}",
              f".include {env['netlist']}",
              f".include {ROOT}/cells/hoonel_biquad.spice",
              f".include {ROOT}/cells/hoonel.spice",
-             f".include {ROOT}/benches/fixture.inc"]
+             f".include {ROOT}/benches/fixture.inc",
+             f".include {start or ROOT / 'benches' / 'nodeset.inc'}"]
+    if options:
+        lines.append(f".option {options}")
     if temp is not None:
         lines.append(f".temp {temp}")
     lines += [f".param {name}={value}" for name, value in params.items()]
@@ -67,6 +73,14 @@ def deck(title, params, control, temp=None, elements=""):
 
 def run(name, text):
     """Run a deck in the bench folder; any ngspice error stops the bench."""
+    log, error = attempt(name, text)
+    if error:
+        raise BenchError(error)
+    return log
+
+
+def attempt(name, text):
+    """Run a deck once; returns the log and the first error, or None."""
     folder = Path(environment()["dir"])
     path = folder / f"{name}.sp"
     path.write_text(text)
@@ -75,8 +89,89 @@ def run(name, text):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or ERROR.search(log):
         first = ERROR.search(log)
-        raise BenchError(f"ngspice failed on {name}: {first.group(0) if first else f'exit {done.returncode}'}; see {folder}/{name}.log")
-    return log
+        return log, f"ngspice failed on {name}: {first.group(0) if first else f'exit {done.returncode}'}; see {folder}/{name}.log"
+    return log, None
+
+
+# ------------------------------------------------------------------------------
+# Operating point starts
+# ------------------------------------------------------------------------------
+# From the fixture's few nodesets, Newton runs into NaN on about half the tt
+# mismatch samples (doc/notes/mismatch-operating-point.md). The same circuit with
+# 1 GOhm from tbus to vss, so that the closed n2 gate carries 0.45 nA, converged on
+# every sample tried. Each measured deck therefore starts from .nodeset lines on
+# every node, taken from the operating point of that bled copy at the same corner,
+# sample, code, setting and temperature. The bleed is in the starting deck only;
+# no figure is read from it.
+
+START_OPTIONS = ("", "noopiter")  # tried in turn, for the start and for the measured deck
+BLEED = "Rstart tbus vss 1g noisy=0"
+NODE_LINE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+_starts = {}
+
+
+def bled_top():
+    """cells/hoonel.spice with the starting bleed on tbus, written to the bench folder."""
+    path = Path(environment()["dir"]) / "hoonel_start.spice"
+    if not path.exists():
+        text = (ROOT / "cells" / "hoonel.spice").read_text()
+        if text.count(".ends hoonel\n") != 1:
+            raise BenchError("cells/hoonel.spice has no single '.ends hoonel' line for the starting bleed")
+        path.write_text(text.replace(".ends hoonel\n", f"{BLEED}\n.ends hoonel\n"))
+    return path
+
+
+def node_voltages(path):
+    """Node voltages from 'print all', device-internal nodes and branches left out."""
+    found = {}
+    text = path.read_text() if path.exists() else ""
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = NODE_LINE.match(line)
+        if not match:
+            raise BenchError(f"unparsed line in {path}: {line!r}")
+        if "#" not in match.group(1):
+            found[match.group(1)] = float(match.group(2))
+    if not found:
+        raise BenchError(f"no node voltages in {path}")
+    return found
+
+
+def start_point(code, sel, temp=None):
+    """.nodeset file for a deck at code, sel and temp (the corner's temperature if None)."""
+    key = (int(code), int(sel), float(environment()["temp"] if temp is None else temp))
+    if key in _starts:
+        return _starts[key]
+    folder = Path(environment()["dir"])
+    tag = f"start_c{key[0]}_s{key[1]}_t{key[2]:g}"
+    dump = folder / f"{tag}.txt"
+    errors = []
+    for number, options in enumerate(START_OPTIONS):
+        dump.unlink(missing_ok=True)
+        text = deck(tag, {"code": key[0], "sel": key[1]}, f"op\nset width=400\nprint all > {dump}", key[2],
+                    "Vsig src cm dc 0", options=options)
+        top = f".include {ROOT}/cells/hoonel.spice\n"
+        if top not in text:
+            raise BenchError(f"starting deck {tag} has no '{top.strip()}' line to swap for the bled copy")
+        text = text.replace(top, f".include {bled_top()}\n")
+        log, error = attempt(f"{tag}_try{number}", text)
+        if error is None:
+            path = folder / f"{tag}.inc"
+            path.write_text("".join(f".nodeset v({node})={value:.7g}\n" for node, value in node_voltages(dump).items()))
+            _starts[key] = path
+            return path
+        errors.append(error)
+    raise BenchError(f"no operating point start at code {key[0]}, sel60 {key[1]}, {key[2]:g} C: " + " | ".join(errors))
+
+
+def run_from_start(name, params, control, temp=None, elements=""):
+    """A measured deck from its computed start; once more with noopiter if Newton fails."""
+    start = start_point(params["code"], params["sel"], temp)
+    log, error = attempt(name, deck(name, params, control, temp, elements, start))
+    if error is None:
+        return log
+    return run(f"{name}_{START_OPTIONS[1]}", deck(name, params, control, temp, elements, start, START_OPTIONS[1]))
 
 
 def ac_sweep(name, code, sel, node="out", temp=None, sweep=AC_SWEEP, source="ac 1", extra="", elements=""):
@@ -86,7 +181,7 @@ def ac_sweep(name, code, sel, node="out", temp=None, sweep=AC_SWEEP, source="ac 
     data.unlink(missing_ok=True)
     stimulus = f"Vsig src cm dc 0 {source}\n{elements}"
     control = f"op\nac {sweep}\nwrdata {data} v({node})"
-    run(name, deck(name, {"code": code, "sel": sel, **extra_params(extra)}, control, temp, stimulus))
+    run_from_start(name, {"code": code, "sel": sel, **extra_params(extra)}, control, temp, stimulus)
     return Sweep.from_wrdata(data, f"v({node})")
 
 
@@ -101,7 +196,7 @@ def node_sweep(name, code, sel, nodes, temp=None, sweep=AC_SWEEP, stimulus="Vsig
     data.unlink(missing_ok=True)
     vectors = " ".join(f"v({node})" for node in nodes)
     control = f"op\nac {sweep}\nwrdata {data} {vectors}"
-    run(name, deck(name, {"code": code, "sel": sel}, control, temp, stimulus))
+    run_from_start(name, {"code": code, "sel": sel}, control, temp, stimulus)
     freq, found = read_wrdata(data, [f"v({node})" for node in nodes])
     return {node: Sweep(freq, found[f"v({node})"]) for node in nodes}
 

@@ -2,6 +2,7 @@
 .include ../cells/hoonel_biquad.spice
 .include ../cells/hoonel.spice
 .include fixture.inc
+.include nodeset.inc
 .param vdd=1.2 reset_hold=0
 Vsig src cm dc 0
 

@@ -23,7 +23,7 @@ def responses(name, code, sel):
         f"ac {SWEEP}", f"wrdata {files['vdd']} v(out)",
         "alter vdd ac = 0", "alter vcm ac = 1",
         f"ac {SWEEP}", f"wrdata {files['vcm']} v(out)"])
-    bench.run(name, bench.deck(name, {"code": code, "sel": sel}, control, elements="Vsig src cm dc 0 ac 1"))
+    bench.run_from_start(name, {"code": code, "sel": sel}, control, elements="Vsig src cm dc 0 ac 1")
     found = {}
     for source, path in files.items():
         freq, vectors = read_wrdata(path, ["v(out)"])
