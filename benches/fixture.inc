@@ -11,7 +11,30 @@
 .param b0={code-2*floor(code/2)}
 
 * supplies and references
-Vdd    vdd  0    PWL(0 {vdd*(1-ramp)} 100u {vdd})
+* supply: with ramp=1 a 100 us ramp from 0, with a corner every 1 us so that the
+* integrator cannot step across the span where the devices turn on (a 50 us step
+* there ended in 'timestep too small' at slow_cold, doc/notes/startup-ramp-step.md);
+* the lines between the markers are typed out by benches/scripts/ramp_pwl.py
+* ramp_pwl.py begin
+Vdd    vdd  0    PWL(
++ 0 {vdd*(1-ramp)} 1u {vdd*(1-ramp*0.99)} 2u {vdd*(1-ramp*0.98)} 3u {vdd*(1-ramp*0.97)} 4u {vdd*(1-ramp*0.96)} 5u {vdd*(1-ramp*0.95)}
++ 6u {vdd*(1-ramp*0.94)} 7u {vdd*(1-ramp*0.93)} 8u {vdd*(1-ramp*0.92)} 9u {vdd*(1-ramp*0.91)} 10u {vdd*(1-ramp*0.90)} 11u {vdd*(1-ramp*0.89)}
++ 12u {vdd*(1-ramp*0.88)} 13u {vdd*(1-ramp*0.87)} 14u {vdd*(1-ramp*0.86)} 15u {vdd*(1-ramp*0.85)} 16u {vdd*(1-ramp*0.84)} 17u {vdd*(1-ramp*0.83)}
++ 18u {vdd*(1-ramp*0.82)} 19u {vdd*(1-ramp*0.81)} 20u {vdd*(1-ramp*0.80)} 21u {vdd*(1-ramp*0.79)} 22u {vdd*(1-ramp*0.78)} 23u {vdd*(1-ramp*0.77)}
++ 24u {vdd*(1-ramp*0.76)} 25u {vdd*(1-ramp*0.75)} 26u {vdd*(1-ramp*0.74)} 27u {vdd*(1-ramp*0.73)} 28u {vdd*(1-ramp*0.72)} 29u {vdd*(1-ramp*0.71)}
++ 30u {vdd*(1-ramp*0.70)} 31u {vdd*(1-ramp*0.69)} 32u {vdd*(1-ramp*0.68)} 33u {vdd*(1-ramp*0.67)} 34u {vdd*(1-ramp*0.66)} 35u {vdd*(1-ramp*0.65)}
++ 36u {vdd*(1-ramp*0.64)} 37u {vdd*(1-ramp*0.63)} 38u {vdd*(1-ramp*0.62)} 39u {vdd*(1-ramp*0.61)} 40u {vdd*(1-ramp*0.60)} 41u {vdd*(1-ramp*0.59)}
++ 42u {vdd*(1-ramp*0.58)} 43u {vdd*(1-ramp*0.57)} 44u {vdd*(1-ramp*0.56)} 45u {vdd*(1-ramp*0.55)} 46u {vdd*(1-ramp*0.54)} 47u {vdd*(1-ramp*0.53)}
++ 48u {vdd*(1-ramp*0.52)} 49u {vdd*(1-ramp*0.51)} 50u {vdd*(1-ramp*0.50)} 51u {vdd*(1-ramp*0.49)} 52u {vdd*(1-ramp*0.48)} 53u {vdd*(1-ramp*0.47)}
++ 54u {vdd*(1-ramp*0.46)} 55u {vdd*(1-ramp*0.45)} 56u {vdd*(1-ramp*0.44)} 57u {vdd*(1-ramp*0.43)} 58u {vdd*(1-ramp*0.42)} 59u {vdd*(1-ramp*0.41)}
++ 60u {vdd*(1-ramp*0.40)} 61u {vdd*(1-ramp*0.39)} 62u {vdd*(1-ramp*0.38)} 63u {vdd*(1-ramp*0.37)} 64u {vdd*(1-ramp*0.36)} 65u {vdd*(1-ramp*0.35)}
++ 66u {vdd*(1-ramp*0.34)} 67u {vdd*(1-ramp*0.33)} 68u {vdd*(1-ramp*0.32)} 69u {vdd*(1-ramp*0.31)} 70u {vdd*(1-ramp*0.30)} 71u {vdd*(1-ramp*0.29)}
++ 72u {vdd*(1-ramp*0.28)} 73u {vdd*(1-ramp*0.27)} 74u {vdd*(1-ramp*0.26)} 75u {vdd*(1-ramp*0.25)} 76u {vdd*(1-ramp*0.24)} 77u {vdd*(1-ramp*0.23)}
++ 78u {vdd*(1-ramp*0.22)} 79u {vdd*(1-ramp*0.21)} 80u {vdd*(1-ramp*0.20)} 81u {vdd*(1-ramp*0.19)} 82u {vdd*(1-ramp*0.18)} 83u {vdd*(1-ramp*0.17)}
++ 84u {vdd*(1-ramp*0.16)} 85u {vdd*(1-ramp*0.15)} 86u {vdd*(1-ramp*0.14)} 87u {vdd*(1-ramp*0.13)} 88u {vdd*(1-ramp*0.12)} 89u {vdd*(1-ramp*0.11)}
++ 90u {vdd*(1-ramp*0.10)} 91u {vdd*(1-ramp*0.09)} 92u {vdd*(1-ramp*0.08)} 93u {vdd*(1-ramp*0.07)} 94u {vdd*(1-ramp*0.06)} 95u {vdd*(1-ramp*0.05)}
++ 96u {vdd*(1-ramp*0.04)} 97u {vdd*(1-ramp*0.03)} 98u {vdd*(1-ramp*0.02)} 99u {vdd*(1-ramp*0.01)} 100u {vdd*(1-ramp*0.00)})
+* ramp_pwl.py end
 Vcm    cm   0    0.45
 Biref  vdd  iref I={10n*(temper+273.15)/300.15}
 

@@ -4,6 +4,9 @@
 .include fixture.inc
 .include nodeset.inc
 .param vdd=1.2 reset_hold=0 ramp=1
+* truncation error tolerance 1 instead of 7: smaller steps where the cascode
+* gates come up, after a stop at 0.41 ms at slow_cold (doc/notes/startup-ramp-step.md)
+.option trtol=1
 Vsig src cm dc 0
 
 .control

@@ -79,9 +79,186 @@ REPLICA   n2                        irep (to vss otherwise)
 5. Results
 ----------
 
-The table below gives each row of the specification at the typical corner and its worst corner, from `signoff run signoff/hoonel.toml` on the schematic netlists (no layout is drawn yet). Rows in signoff/pending are not met at every corner.
+The table below gives each row of the specification at the typical corner and its worst corner, from sign-off run r11 (`signoff run signoff/hoonel.toml -j 8`) on the schematic netlists (no layout is drawn yet). Rows judged on the ten tt mismatch samples give no plain tt value. Rows in signoff/pending are not met at every corner or not built.
 
-RESULTS_TABLE
+.. list-table:: Sign-off run r11, schematic netlists, 2026-12-25
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - worst (where)
+     - status
+   * - depth_50
+     - >= 30 dB
+     - (samples only)
+     - 60.0 (tt sample 5)
+     - met on the schematic
+   * - depth_60
+     - >= 30 dB
+     - (samples only)
+     - 56.7 (tt sample 5)
+     - met on the schematic
+   * - depth_50_typ
+     - >= 40 dB
+     - 74.8
+     - 74.8 (tt)
+     - met on the schematic (stretch)
+   * - depth_60_typ
+     - >= 40 dB
+     - 64.3
+     - 64.3 (tt)
+     - met on the schematic (stretch)
+   * - f0_50
+     - <= 2.5 %
+     - (samples only)
+     - 0.64 (tt sample 6)
+     - met on the schematic
+   * - f0_60
+     - <= 2.5 %
+     - (samples only)
+     - 0.722 (tt sample 4)
+     - met on the schematic
+   * - f0_50_untrimmed
+     - >= -25 and <= 25 %
+     - 0.0734
+     - 23.1 (fast_hot)
+     - met on the schematic (stretch)
+   * - f0_60_untrimmed
+     - >= -25 and <= 25 %
+     - 0.0378
+     - 22.7 (fast_hot)
+     - met on the schematic (stretch)
+   * - passband_50
+     - <= 1 dB
+     - 0.44
+     - 0.44 (tt)
+     - met on the schematic
+   * - psrr_50
+     - >= 36 dB
+     - (samples only)
+     - 68.7 (tt sample 5)
+     - met on the schematic
+   * - psrr_60
+     - >= 36 dB
+     - (samples only)
+     - 69.2 (tt sample 5)
+     - met on the schematic
+   * - psrr_100k
+     - >= 20 dB
+     - 70.1
+     - 68.7 (fast_hot)
+     - met on the schematic (stretch)
+   * - noise_50
+     - <= 50 uVrms
+     - 46.6
+     - 52.3 (fast_hot)
+     - missed on the schematic
+   * - noise_60
+     - <= 50 uVrms
+     - 46.6
+     - 52.1 (fast_hot)
+     - missed on the schematic
+   * - power
+     - <= 1 uW
+     - 0.234
+     - 0.234 (tt)
+     - met on the schematic
+   * - function_typ
+     - >= 20 dB
+     - 30.3
+     - 30.3 (tt)
+     - met on the schematic
+   * - function
+     - >= 16 dB
+     - 30.3
+     - 11.0 (fast_hot)
+     - missed on the schematic
+   * - buffer_pm
+     - >= 50 deg
+     - 72.3 / 72.3
+     - 69.5 (fast_hot cload=0.2p)
+     - met on the schematic
+   * - startup
+     - <= 200 ms
+     - 99.5
+     - 132.5 (slow_cold)
+     - met on the schematic
+   * - sndr
+     - >= 32 dB
+     - none
+     - none
+     - not measured
+   * - model_f0
+     - <= 2 %
+     - none
+     - none
+     - not measured
+   * - logic_bench
+     - <= 0
+     - 0
+     - 0 (tt)
+     - met
+   * - logic_reset
+     - <= 0
+     - 0
+     - 0 (tt)
+     - met
+   * - flow_drc
+     - <= 0
+     - none
+     - none
+     - not measured
+   * - flow_setup
+     - >= 0 ns
+     - none
+     - none
+     - not measured
+   * - flow_hold
+     - >= 0 ns
+     - none
+     - none
+     - not measured
+   * - trim_span_low
+     - <= 0.856
+     - 0.846
+     - 0.854 (slow_cold)
+     - met on the schematic
+   * - trim_span_high
+     - >= 1.149
+     - 1.16
+     - 1.16 (slow_cold)
+     - met on the schematic
+   * - f0_50_corners
+     - <= 2.5 %
+     - 0.0734
+     - 8.23 (fast_hot)
+     - missed on the schematic
+   * - f0_60_corners
+     - <= 2.5 %
+     - 0.0378
+     - 7.47 (fast_hot)
+     - missed on the schematic
+   * - depth_50_corners
+     - >= 30 dB
+     - 74.8
+     - 45.1 (fast_hot)
+     - met on the schematic
+   * - depth_60_corners
+     - >= 30 dB
+     - 64.3
+     - 48.1 (fast_hot)
+     - met on the schematic
+   * - psrr_50_corners
+     - >= 36 dB
+     - 70.1
+     - 54.0 (fast_hot)
+     - met on the schematic
+   * - psrr_60_corners
+     - >= 36 dB
+     - 70.6
+     - 55.1 (fast_hot)
+     - met on the schematic
 
 6. Departures from the plan
 ---------------------------
@@ -91,3 +268,7 @@ The trim law is (88 + code)/103 with code 15 nominal instead of (97 + code)/111 
 The recycling mirrors are stacks of twelve 0.9u/0.13u devices (1.4 um2 of gate) instead of 13 um2 long devices, for the reason given in section 3. The unit OTA's transconductance pole lies near 12 kHz, its excess phase is 4.3 mrad at 50 Hz, and Cff is 1.1 pF instead of about 3 pF. A first cut with four 0.3u/0.13u devices was 60 % noisier (doc/notes/noise-attempts.md).
 
 The psrr bench runs the trim search first and measures at the code found for its corner and seed, because a biquad left at the nominal code sees its band-pass peak away from 50 Hz at the corners.
+
+The noise bench is a command, not a deck at the nominal code: like the psrr bench it runs the trim search first and reads the noise at the code found for its corner, so that the noise is that of the circuit as the tester leaves it.
+
+The startup deck sets the truncation error tolerance trtol to 1 instead of 7, and the fixture's supply ramp has a corner every 1 us, because with the integrator's own steps ngspice stopped with 'timestep too small' at slow_cold while the devices and then the cascode gates came up (doc/notes/startup-ramp-step.md).

@@ -24,7 +24,8 @@ The plan was broken by hand calculation before design work started. The table be
 |     |                                      |          | 1.1 pF and not 3 pF                     |                                           |
 +-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
 | R3  | Trim step of 1.85 % near the fast    | medium   | Linear DAC, now (88 + code)/103 (C1)    | trim bench f0_code0_50_hz and             |
-|     | corner's code                        |          |                                         | f0_code31_50_hz, f0_50/60 at every corner |
+|     | corner's code                        |          |                                         | f0_code31_50_hz; own rows f0_50_corners   |
+|     |                                      |          |                                         | and f0_60_corners at every corner         |
 +-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
 | R4  | n1 is a low-pass node, so a          | high     | Band-pass tap gb and gL drives nbp =    | tester tests on notch, band-pass and      |
 |     | band-pass fit on it trims 6.9 % high |          | vin - n2, shown in the BANDPASS view    | low-pass fixtures; trim bench             |

@@ -13,3 +13,5 @@ hoonel_nstack holds twelve 0.9u/0.13u devices in series. It has the same 0.58 sq
 ## 3. Open
 
 The loop's shot noise is about 1.3 times the 6n (2Q + 1) kT/C of the plan. At fast_hot, kT/C grows by 27 % (70 C and capacitance -10 %), so that corner is expected above the limit. The remaining terms are the PMOS load mirror and the mirror diodes, whose current noise the 1:3 ratio multiplies.
+
+Sign-off run r11 (schematic, noise bench at the trimmed code) read noise_50 = 52.3 uVrms and noise_60 = 52.1 uVrms at fast_hot, 46.6 and 46.6 at tt, 44.7 and 44.6 at slow_cold. noise_50 and noise_60 stay in signoff/pending with two attempts recorded.
