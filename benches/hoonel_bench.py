@@ -49,14 +49,14 @@ def printed(name, value):
 # Decks
 # ------------------------------------------------------------------------------
 
-def deck(title, params, control, temp=None, elements="", start=None, options="", header=None):
+def deck(title, params, control, temp=None, elements="", start=None, options=""):
     """A whole-circuit deck around the fixture, with the corner's header and cells.
 
     start names a .nodeset file for the operating point; without it the deck takes
     the fixture's few nodesets (benches/nodeset.inc)."""
     env = environment()
     lines = [f"* {title}",
-             f".include {header or env['header']}",
+             f".include {env['header']}",
              f".include {env['netlist']}",
              f".include {ROOT}/cells/hoonel_biquad.spice",
              f".include {ROOT}/cells/hoonel.spice",
@@ -69,6 +69,15 @@ def deck(title, params, control, temp=None, elements="", start=None, options="",
     lines += [f".param {name}={value}" for name, value in params.items()]
     lines += [elements, ".control", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def data_files(name, kinds):
+    """Paths name_KIND.dat in the bench folder, old copies removed, so no stale file is read."""
+    folder = Path(environment()["dir"])
+    files = {kind: folder / f"{name}_{kind}.dat" for kind in kinds}
+    for path in files.values():
+        path.unlink(missing_ok=True)
+    return files
 
 
 def run(name, text):

@@ -7,9 +7,6 @@
 # search finds at 27 C for the corner and seed, as in the psrr bench. Each deck
 # starts from the computed operating point of hoonel_bench.start_point.
 
-import math
-from pathlib import Path
-
 import hoonel_bench as bench
 from hoonel_tester import Sweep, band_noise_vrms, folded_noise_vrms, gain_at, read_wrdata
 
@@ -20,10 +17,7 @@ RPPD_CHECK = "XRchk rchk 0 0 rppd w=0.5u l=20u\nIchk 0 rchk dc 1n ac 1"
 
 def spectra(name, code, sel):
     """1 Hz-normalised gain sweep, output noise density and the rppd check, from one deck."""
-    folder = Path(bench.environment()["dir"])
-    files = {kind: folder / f"{name}_{kind}.dat" for kind in ("gain", "noise", "rppd", "rppd_op")}
-    for path in files.values():
-        path.unlink(missing_ok=True)
+    files = bench.data_files(name, ("gain", "noise", "rppd", "rppd_op"))
     control = "\n".join([
         "op", f"wrdata {files['rppd_op']} v(rchk)",
         "ac dec 20 0.5 10", f"wrdata {files['gain']} v(out)",

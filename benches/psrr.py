@@ -2,8 +2,6 @@
 # psrr.py    supply and vcm rejection at the trimmed code
 # ==============================================================================
 
-from pathlib import Path
-
 import hoonel_bench as bench
 from hoonel_tester import Sweep, gain_at, read_wrdata
 
@@ -12,10 +10,7 @@ SWEEP = "dec 40 1 200k"
 
 def responses(name, code, sel):
     """Signal, vdd and vcm transfers to out from one deck, one source at a time."""
-    folder = Path(bench.environment()["dir"])
-    files = {source: folder / f"{name}_{source}.dat" for source in ("signal", "vdd", "vcm")}
-    for path in files.values():
-        path.unlink(missing_ok=True)
+    files = bench.data_files(name, ("signal", "vdd", "vcm"))
     control = "\n".join([
         "op",
         f"ac {SWEEP}", f"wrdata {files['signal']} v(out)",
