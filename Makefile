@@ -5,21 +5,36 @@
 PYTHON ?= python3
 CONFIG := signoff/hoonel.toml
 
-.PHONY: all test run signoff clean
-all: ctrl
+.PHONY: all test run signoff clean help
+all: ctrl layout
 
 include mk/*.mk
 
 # measurement and tester code
-test: all
+test: all rules
 	$(PYTHON) -m pytest -q tests
 
 # whole circuit at the typical corner
 run: all
-	signoff sim $(CONFIG) func --corner tt
+	@echo "make run: trim search, then a 160 ms whole-circuit transient at tt (about 10 minutes on one core)"
+	signoff sim $(CONFIG) func --corner tt --samples 0
 
 signoff: all
-	signoff run $(CONFIG)
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build
+
+help:
+	@echo "make          controller netlist and drawn core (build/)"
+	@echo "make test     builds, runs the layout rule check and the tester tests"
+	@echo "make run      whole-circuit transient with tone and interferer at tt"
+	@echo "make signoff  every check of signoff/hoonel.toml (about 30 minutes on 8 cores)"
+	@echo "make crossings  each block's shortest bench at the crossing corners (outside CI)"
+	@echo "make clean    removes build/"
+
+# crossing corners, outside CI; their results are recorded in doc/crossings.rst
+.PHONY: crossings
+crossings: all
+	bash crossings/run.sh

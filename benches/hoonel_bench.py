@@ -36,6 +36,11 @@ def environment():
         raise BenchError(f"{missing.args[0]} is not set; run this bench through signoff") from None
 
 
+def mismatch_sample():
+    """True in a run on a mismatch sample, where signoff sets a seed."""
+    return bool(os.environ.get("SIGNOFF_SEED"))
+
+
 def db(ratio):
     import math
     return 20 * math.log10(ratio)
@@ -113,7 +118,12 @@ def attempt(name, text):
 # sample, code, setting and temperature. The bleed is in the starting deck only;
 # no figure is read from it.
 
-START_OPTIONS = ("", "noopiter")  # tried in turn, for the start and for the measured deck
+# Tried in turn. On the extracted OTA the plain starting deck converged in 20 to
+# 40 s at 50 Hz but spent 7 minutes failing at 60 Hz, where noopiter converged in
+# 23 s, while noopiter at 50 Hz ran for over 7 minutes
+# (doc/notes/ota-replica-extraction.md). The order therefore follows sel60.
+START_OPTIONS = {0: ("", "noopiter"), 1: ("noopiter", "")}
+MEASURED_OPTIONS = ("", "noopiter")
 BLEED = "Rstart tbus vss 1g noisy=0"
 NODE_LINE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 _starts = {}
@@ -156,7 +166,7 @@ def start_point(code, sel, temp=None):
     tag = f"start_c{key[0]}_s{key[1]}_t{key[2]:g}"
     dump = folder / f"{tag}.txt"
     errors = []
-    for number, options in enumerate(START_OPTIONS):
+    for number, options in enumerate(START_OPTIONS[key[1]]):
         dump.unlink(missing_ok=True)
         text = deck(tag, {"code": key[0], "sel": key[1]}, f"op\nset width=400\nprint all > {dump}", key[2],
                     "Vsig src cm dc 0", options=options)
@@ -180,7 +190,7 @@ def run_from_start(name, params, control, temp=None, elements=""):
     log, error = attempt(name, deck(name, params, control, temp, elements, start))
     if error is None:
         return log
-    return run(f"{name}_{START_OPTIONS[1]}", deck(name, params, control, temp, elements, start, START_OPTIONS[1]))
+    return run(f"{name}_{MEASURED_OPTIONS[1]}", deck(name, params, control, temp, elements, start, MEASURED_OPTIONS[1]))
 
 
 def ac_sweep(name, code, sel, node="out", temp=None, sweep=AC_SWEEP, source="ac 1", extra="", elements=""):

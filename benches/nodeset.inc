@@ -5,4 +5,4 @@
 * operating point start near normal operation, because Newton from zero
 * runs into NaN on some mismatch samples
 .nodeset v(vin)=0.45 v(xdut.n1)=0.45 v(xdut.n2)=0.45 v(xdut.nbp)=0.45 v(xdut.tbus)=0.45 v(out)=0.45
-.nodeset v(xdut.vbp)=0.9 v(xdut.vcp)=0.9 v(xdut.vcn)=0.33 v(iref)=0.42
+.nodeset v(xdut.vbp)=0.9 v(xdut.vcp)=0.9 v(xdut.vcn)=0.58 v(iref)=0.55

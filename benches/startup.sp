@@ -2,18 +2,20 @@
 .include ../cells/hoonel_biquad.spice
 .include ../cells/hoonel.spice
 .include fixture.inc
-.include nodeset.inc
 .param vdd=1.2 reset_hold=0 ramp=1
-* truncation error tolerance 1 instead of 7: smaller steps where the cascode
-* gates come up, after a stop at 0.41 ms at slow_cold (doc/notes/startup-ramp-step.md)
-.option trtol=1
+* The ramp starts with vdd, iref, vcm and every pin at zero, so the operating
+* point at t = 0 is the all-off state and needs no nodesets. reltol 3e-4 moved
+* no end-of-track sample by more than 2 uV on a 20 ms whole-circuit record.
+.option reltol=3e-4
 Vsig src cm dc 0
 
+* The record runs 10 ms past the 200 ms limit, so a later settling shows as a
+* figure above it or as no settling at all.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(samp)
-tran 20u 250m 0 50u
+tran 20u 210m 0 50u
 wrdata startup.dat v(samp)
 .endc
 .end

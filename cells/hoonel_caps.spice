@@ -4,8 +4,8 @@
 
 .subckt hoonel_caps n1 n2 vin vss
 
-* C1, n1 to ground, 18 units
-XC1_1  n1   vss  cap_cmim w=74u l=74u  $ 74 um square: 8.2 pF a unit, inside the 5625 um2 MIM.g limit
+* C1, n1 to ground, 24 units
+XC1_1  n1   vss  cap_cmim w=74u l=74u  $ 74 um square: 8.2 pF a unit, inside the 5625 um2 MIM.g limit; 24 units put kT/C noise under the limit at fast_hot
 XC1_2  n1   vss  cap_cmim w=74u l=74u
 XC1_3  n1   vss  cap_cmim w=74u l=74u
 XC1_4  n1   vss  cap_cmim w=74u l=74u
@@ -23,8 +23,14 @@ XC1_15 n1   vss  cap_cmim w=74u l=74u
 XC1_16 n1   vss  cap_cmim w=74u l=74u
 XC1_17 n1   vss  cap_cmim w=74u l=74u
 XC1_18 n1   vss  cap_cmim w=74u l=74u
+XC1_19 n1   vss  cap_cmim w=74u l=74u
+XC1_20 n1   vss  cap_cmim w=74u l=74u
+XC1_21 n1   vss  cap_cmim w=74u l=74u
+XC1_22 n1   vss  cap_cmim w=74u l=74u
+XC1_23 n1   vss  cap_cmim w=74u l=74u
+XC1_24 n1   vss  cap_cmim w=74u l=74u
 
-* C2, n2 to vin, 18 units, bottom plates on the driven side
+* C2, n2 to vin, 24 units, bottom plates on the driven side
 XC2_1  n2   vin  cap_cmim w=74u l=74u  $ equal to C1 for Q = w0 C2/gQ = 2
 XC2_2  n2   vin  cap_cmim w=74u l=74u
 XC2_3  n2   vin  cap_cmim w=74u l=74u
@@ -43,16 +49,14 @@ XC2_15 n2   vin  cap_cmim w=74u l=74u
 XC2_16 n2   vin  cap_cmim w=74u l=74u
 XC2_17 n2   vin  cap_cmim w=74u l=74u
 XC2_18 n2   vin  cap_cmim w=74u l=74u
+XC2_19 n2   vin  cap_cmim w=74u l=74u
+XC2_20 n2   vin  cap_cmim w=74u l=74u
+XC2_21 n2   vin  cap_cmim w=74u l=74u
+XC2_22 n2   vin  cap_cmim w=74u l=74u
+XC2_23 n2   vin  cap_cmim w=74u l=74u
+XC2_24 n2   vin  cap_cmim w=74u l=74u
 
 * excess-phase cancellation
-XCff    n1   vin  cap_cmim w=28u l=27u  $ 1.1 pF: cancels the loop OTAs' excess phase at f0, set by a depth sweep at tt
-
-* bottom-plate and strap loads
-Cw_c2_bottom  vin  vss  0.8p  $ Metal5 plates of C2 over substrate
-Cw_n1         n1   vss  0.3p
-Cw_n2         n2   vss  0.3p
-
-* layout coupling from vin and n2 onto n1
-Cw_vin_n1     vin  n1   20f
+XCff    n1   vin  cap_cmim w=29u l=35.5u  $ 1.54 pF: cancels the loop OTAs' excess phase at f0, set by a depth sweep at tt on the extracted core
 
 .ends hoonel_caps

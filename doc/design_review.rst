@@ -78,3 +78,69 @@ The second review worked three more cases through the plan. Each held for the pl
 |     | sees the Q = 2 band-pass peak away   |          | first and measures at the code found    |                                           |
 |     | from 50 Hz and reads 1.1 dB high     |          | for that corner and seed                |                                           |
 +-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+
+3. Findings on the first cut
+----------------------------
+
+The first cut (every block as transistors, schematic) was reviewed with short simulations at one corner each. The table holds each finding with its failing case, the fix taken and the run or test that covers it.
+
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| id  | failing case                         | severity | fix                                     | covered by                                |
++=====+======================================+==========+=========================================+===========================================+
+| D1  | The trim DAC is not monotonic at ff: | high     | New chain (doc/bias_chain.rst): every   | own rows dac_monotonic and dac_step on    |
+|     | each closed bit switch passes up to  |          | DAC unit conducts in every code and is  | the dac bench at every corner; own row    |
+|     | 0.49 nA of gate current into the dac |          | steered to the sum or to vss by PMOS    | trim_monotonic; the trim search measures  |
+|     | node, -5.7 % from code 15 to 16      |          | switches whose gates close at a replica | every code when the measured codes step   |
+|     |                                      |          | rail, so a closed switch has under      | backwards or a local best is not          |
+|     |                                      |          | 0.4 V across its oxide                  | bracketed (tests/test_trim.py)            |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| D2  | The vcn replica diode sits at 0.5 UT | medium   | Cascodes and their replica are stacks   | own rows ota_fold_x and ota_fold_y        |
+|     | at ff 70 C, so nx and ny sit 36 to   |          | of one 1u and three 0.13u devices, Vgs  | (ota_op bench, every corner)              |
+|     | 48 mV above na and nb                |          | above 4 UT at ff 70 C                   |                                           |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| D3  | No sign-off bench strobes, so a swap | medium   | benches/views.py steps NORMAL, BYPASS,  | own rows views_follow, views_distinct,    |
+|     | of en_vin and en_nbp passes every    |          | BANDPASS, REPLICA and NORMAL on         | views_replica and views_bbm at every      |
+|     | row                                  |          | transistors with the real fixture       | corner; a swapped copy read               |
+|     |                                      |          |                                         | views_distinct -29.3 mV (scratch run)     |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| D4  | Printed figures that no row judges,  | low      | Own rows on the figures. The low-pass   | own rows func_view_n2, func_view_vin,     |
+|     | and a buffer_pm sweep that reads one |          | isolates the sampler from the buffer    | noise_rppd_low and noise_rppd_high;       |
+|     | loop twice                           |          | loop, which the datasheet states        | datasheet section 3                       |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| M1  | The trimmed notch lands 8.2 % high   | high     | New chain at 10 nA a reference branch,  | f0_50_corners and f0_60_corners; own row  |
+|     | at fast_hot, the tail current rising |          | saturated mirrors, and a junction       | bias_drift (dac bench, tail current over  |
+|     | 13.2 % against the PTAT reference    |          | replica in the OTA for the input        | Iref at 0, 27 and 70 C)                   |
+|     | from 27 to 70 C                      |          | drains' leakage into cs                 |                                           |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+
+4. Findings on the new bias chain
+---------------------------------
+
+The plan of the new chain (doc/bias_chain.rst as first written) was worked through by hand and with scratch simulations of single devices and a reduced chain, at ff 70 C and ss 0 C, every code, both settings and start-up. The chain that was built departs from that plan, and the table says where the departure answers a finding.
+
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| id  | failing case                         | severity | fix                                     | covered by                                |
++=====+======================================+==========+=========================================+===========================================+
+| B1  | Switch drivers supplied from the     | high     | The drivers' low rail is pc, a switch-  | own row bias_drift at every corner        |
+|     | iref pin leak 306 pA each at ff 70 C |          | gate replica fed by its own 2.5 nA      |                                           |
+|     | out of the reference, five in every  |          | branch, so no driver current reaches    |                                           |
+|     | code: tail drift -11.7 % at ff 70 C  |          | the reference node                      |                                           |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| B2  | The always-on switch with its gate   | medium   | Every switch gate, the always-on one    | own row bias_drift                        |
+|     | on the iref pin feeds gate current   |          | included, closes at pc; no gate but the |                                           |
+|     | into the reference: +0.57 % drift at |          | reference cascode's sits on iref        |                                           |
+|     | ff 70 C with B1 removed              |          |                                         |                                           |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| B3  | Binary DAC under mismatch: 11.3 %    | high     | The units are 0.5u/20u PMOS (10 um2)    | f0_50 and f0_60 on the ten mismatch       |
+|     | current sigma a 0.5u/0.13u-stack     |          | instead of short NMOS stacks. Where a   | samples; trim_monotonic; the trim search  |
+|     | finger gives a 15 -> 16 step of      |          | sample's codes step backwards, the trim |                                           |
+|     | 1.03 +- 0.62 design steps, 3 of 57   |          | search measures every code. A thermo-   |                                           |
+|     | dice not monotonic                   |          | meter-coded DAC is the fix if samples   |                                           |
+|     |                                      |          | show an f0 error near the limit         |                                           |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| B4  | A transmission gate reading irep at  | low      | The tester holds atb at 0.6 V, where    | views bench irep_replica_na against the   |
+|     | 0.1 V adds 0.38 to 0.51 nA of gate   |          | the gate current is 31 pA (3 %); the    | unit tail current                         |
+|     | current at ff, half of irep          |          | datasheet states the read voltage       |                                           |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+
+Checked and found to hold on the plan: every DAC step between 0.997 and 1.002 of the design step without mismatch, at tt, ff and ss, 0, 27 and 70 C and both settings; the sel60 ratio 1.2000, 1.2002 and 1.1999; the open switches' leakage uniform per code (1.74 pA a finger at ff 70 C); saturation of the units and the reference at ff 70 C (5.4 to 5.6 UT); start-up from a joint ramp of vdd and iref to the single operating point; the chain's in-band noise, 0.02 % of the tail current; the chain's power, about 85 nW.

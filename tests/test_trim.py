@@ -92,6 +92,64 @@ def test_search_with_the_other_dac():
 
 
 # ------------------------------------------------------------------------------
+# Codes that do not step in one direction
+# ------------------------------------------------------------------------------
+
+def carry_plant(drop=0.057, scale=1.05, carry=16):
+    """A DAC whose major carry into code carry steps backwards by drop of its current."""
+    return lambda code: plant(scale)(code) * (1 - drop if code >= carry else 1.0)
+
+
+def test_search_through_a_backward_carry():
+    # the best code lies just above the carry, the search walks into it from below
+    f0_of_code = carry_plant(scale=0.985)
+    assert f0_of_code(16) < f0_of_code(15)
+    result = trim_search(Bench(f0_of_code), 50.0)
+    assert not result.monotonic
+    assert result.sweeps == 32
+    assert result.code == best_code(f0_of_code, 50.0)
+
+
+@pytest.mark.parametrize("nominal", [8, 11, 15, 20])
+def test_step_back_below_the_target(nominal):
+    # code 11 sits 2 % high between two codes 2 % low, code 13 is 0.2 % low
+    def f0_of_code(code):
+        return 44.0 + 0.5 * code if code <= 10 else 50.99 if code == 11 else 48.9 + 1.0 * (code - 12)
+
+    bench = Bench(f0_of_code)
+    result = trim_search(bench, 50.0, nominal=nominal)
+    assert result.code == best_code(f0_of_code, 50.0) == 13
+    if 11 in bench.codes and 12 in bench.codes:
+        assert not result.monotonic
+
+
+@pytest.mark.parametrize("scale", np.linspace(0.88, 1.14, 14))
+def test_backward_carry_gives_best_or_says_so(scale):
+    f0_of_code = carry_plant(scale=scale)
+    result = trim_search(Bench(f0_of_code), 50.0)
+    if scale == pytest.approx(1.04):
+        pytest.xfail("listed miss: a backward carry that the search never crosses leaves a bracketed "
+                     "local best (code 11, 0.04 % off) where code 17 is 0.01 % off")
+    assert result.code == best_code(f0_of_code, 50.0) or not result.monotonic
+
+
+def test_monotonic_plant_is_marked_monotonic():
+    result = trim_search(Bench(plant()), 50.0)
+    assert result.monotonic
+    assert result.sweeps <= 6
+
+
+def test_backward_steps_both_orders():
+    from hoonel_tester.trim import backward_steps
+    rising = {14: 49.0, 15: 49.5, 16: 49.2, 17: 49.8}
+    falling = {code: 100.0 - f0 for code, f0 in rising.items()}
+    assert backward_steps(rising) == [(15, 16)]
+    assert backward_steps(dict(reversed(list(rising.items())))) == [(15, 16)]
+    assert backward_steps(falling) == [(15, 16)]
+    assert backward_steps({14: 49.0, 15: 49.5, 16: 50.1}) == []
+
+
+# ------------------------------------------------------------------------------
 # Failing sweeps
 # ------------------------------------------------------------------------------
 

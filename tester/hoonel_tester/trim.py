@@ -17,6 +17,7 @@ class TrimResult:
     target_hz: float
     f0_by_code: dict = field(default_factory=dict)
     sweeps: int = 0
+    monotonic: bool = True
 
     @property
     def f0_hz(self):
@@ -74,6 +75,16 @@ def _predict(f0_by_code, target_hz, base, codes):
     return min(codes, key=lambda code: (abs(code - estimate), code))
 
 
+def backward_steps(f0_by_code):
+    """Adjacent measured code pairs whose f0 steps against the overall slope."""
+    ordered = sorted(f0_by_code)
+    if len(ordered) < 2:
+        return []
+    overall = np.sign(f0_by_code[ordered[-1]] - f0_by_code[ordered[0]])
+    return [(low, high) for low, high in zip(ordered, ordered[1:])
+            if np.sign(f0_by_code[high] - f0_by_code[low]) != overall]
+
+
 def trim_search(measure, target_hz, kind="notch", nominal=15, base=88, codes=range(32)):
     """Find the trim code whose fitted resonance lies nearest target_hz.
 
@@ -81,6 +92,9 @@ def trim_search(measure, target_hz, kind="notch", nominal=15, base=88, codes=ran
     jumps to the predicted code and then measures neighbours until the
     chosen code has measured neighbours on both sides (or sits at an end
     of the range), so it is the nearest measured code and a local best.
+    Where the measured codes do not step in one direction, a local best
+    says nothing of the others, so every code is measured, the global best
+    is taken and the result is marked not monotonic.
     """
     target_hz = finite_number(target_hz, "target frequency")
     if target_hz <= 0:
@@ -107,6 +121,14 @@ def trim_search(measure, target_hz, kind="notch", nominal=15, base=88, codes=ran
         index = position[chosen]
         neighbours = [codes[i] for i in (index - 1, index + 1) if 0 <= i < len(codes)]
         missing = [code for code in neighbours if code not in result.f0_by_code]
+        if not missing and (backward_steps(result.f0_by_code)
+                            or not _bracketed(result.f0_by_code, chosen, neighbours, target_hz)):
+            result.monotonic = False
+            for code in codes:
+                if code not in result.f0_by_code:
+                    take(code)
+            result.code = pick_code(result.f0_by_code, target_hz)
+            return result
         if not missing:
             result.code = chosen
             return result
@@ -122,6 +144,19 @@ def trim_search(measure, target_hz, kind="notch", nominal=15, base=88, codes=ran
         take(missing[0])
 
     raise MeasurementError("trim search did not settle on a code")
+
+
+def _bracketed(f0_by_code, chosen, neighbours, target_hz):
+    """A best code of a monotonic DAC has the target between its neighbours' f0.
+
+    At an end of the range the one neighbour must lie on the far side of the
+    chosen code from the target, or the target is beyond the range.
+    """
+    if len(neighbours) == 2:
+        low, high = sorted(f0_by_code[code] for code in neighbours)
+        return low <= target_hz <= high
+    other = f0_by_code[neighbours[0]]
+    return (other - f0_by_code[chosen]) * (target_hz - f0_by_code[chosen]) <= 0
 
 
 def _local_slope(f0_by_code, chosen):

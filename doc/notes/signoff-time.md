@@ -1,0 +1,35 @@
+# Sign-off time over the two CPU-hour budget
+
+## 1. Failure
+
+The whole sign-off of run r11 took 41 to 46 minutes on 8 cores, and its runs added up to 4.0 CPU-hours: the startup bench took 1685 to 1887 s and the func bench 1075 to 1200 s at each corner, the trim bench 200 to 550 s and the psrr bench 100 to 200 s on each mismatch sample. On a 2-core machine the run would not have finished inside CI's 120 minutes.
+
+## 2. Where the time goes
+
+A 20 ms whole-circuit transient (func deck from its operating point, tt, schematic of the first cut with 24-unit capacitors, one run each while other work loaded the machine) took 113 s. Its 3548 time points crowd into the sampler's edges: 70 points a period within 50 us after the end of track and the reset, 44 in the 100 us after the track starts. The reset switch and the track switch (2u/0.13u and 4u/0.13u) make the charge sharing of the 2 pF a 10 ns event, and each ngspice step there is a full Newton solve of about 900 PSP devices.
+
+In the AC benches a starting operating point (the bled deck of benches/hoonel_bench.py) takes 12 to 18 s of dynamic gmin stepping, against 3 s for the measured deck with its AC sweep, and each new code, setting or temperature needs one.
+
+## 3. Attempts
+
+| change, 20 ms deck | time | largest change of an end-of-track sample |
+|---|---|---|
+| none (reltol 1e-4, abstol 1e-13, trtol 7) | 113 s | |
+| abstol 1e-12 | 112 s | 1 uV |
+| reltol 3e-4 | 89 s | 1 uV |
+| sampler switches sized for 1 kS/s (0.15u/1u and 0.3u/1u, about 60 kOhm) | 91 s | 2 uV |
+| both | 73 s | 2 uV |
+| both, trtol 14 | 65 s | 2 uV |
+| both, reltol 5e-4 | 66 s | 1 uV |
+
+trtol 14 stopped the start-up deck at slow_cold with 'timestep too small' at the reset edge (37.7 us in the ramp, and at 120 us with the reset released after the ramp), so the benches keep trtol 7. At 0.43 ms into the start-up at slow_cold the first-cut bias chain also stops with trtol 7 (node iref, as in doc/notes/startup-ramp-step.md); only trtol 1 passed there.
+
+Two attempts at the operating points did not help and were taken out again. A bled starting deck from the nodesets of the last start found (code 15 for code 14) still went through 18 s of gmin stepping, and so did the same deck with itl1 = 500 and with abstol 1e-12. The measured deck at code 14 run directly from the code 15 nodesets was still in gmin stepping after 70 s. The nodesets cannot reach the PSP devices' internal nodes, which start at zero.
+
+## 4. Fix
+
+- The sampler switches of the fixture are sized for the 1 kS/s rate. A 60 kOhm switch settles the 2 pF in about 1 us of the 0.5 ms track, so no settled sample moves.
+- func, startup and power set reltol 3e-4 for their transients.
+- The func record is 160 ms with its window from 60 to 160 ms, 4.7 ring-down time constants of the Q = 2 notch after the tones start, instead of 250 ms with the window from 150 ms.
+- The startup record is 210 ms, 10 ms past the limit, so a later settling still shows as a figure above 200 ms or as no settling.
+- On a mismatch sample the trim bench leaves out the untrimmed and code 0 and 31 sweeps, which no row judges there and which cost three starting operating points.
