@@ -89,7 +89,7 @@ The chain has no loop. The iref source sets m0 and the iref pin, P0 then conduct
 
 The unit OTA's transconductance falls against its tail current with temperature. Three changes in hoonel_ota and hoonel_nstack remove or offset it.
 
-* The NMOS cascodes M5 and M6 and their replicas are four 0.3u/0.13u devices in series, whose Vgs at 0.5 nA stays above 4 UT at ff 70 C, so the folding nodes sit within 3 mV of the mirror diodes (D2).
+* The NMOS cascodes M5 and M6 and their replicas are four 0.3u/0.13u devices in series, whose Vgs at 0.5 nA stays above 4 UT at ff 70 C (132 mV with the source at vss), so the folding nodes sit within 4 mV of the mirror diodes (D2).
 * hoonel_nstack has 24 devices of 0.45u/0.13u (6.9 squares, the same 1.4 um2 of gate), so the mirror diode sits at 175 mV at ff 70 C instead of 120 mV. Its output conductance then barely lowers the small-signal 1:3 ratio.
 * XMj, an off PMOS whose source, drain and gate are on cs in a vdd well, gives back through its p+ junctions the current that the input drains leak into the well on cs. It is 1.6 times the input drains' gate edge, so at 70 C it also offsets the slope factor's drift.
 
@@ -105,32 +105,35 @@ this chain      +0.1 %     +0.3 %     +0.7 %
 7. Results
 ----------
 
-The testbench figures at each corner are listed below (signoff sim, schematic). The trim, ota_op and power runs were made on a scratch copy of the tree whose benches/nodeset.inc differs as described in section 8, and the slow_cold trim run also with the bench's start order swapped.
+The testbench figures at each corner on the final netlists are listed below (signoff sim, schematic). The DAC testbench ran in the project tree. The trim, ota_op, psrr and power runs were made on a scratch copy of the tree whose benches/nodeset.inc has no vcn or iref line (section 8) and whose Cff was still 1.1 pF.
 
 ======================== ========= ========= =========== =========
 figure                   tt        fast_hot  slow_cold   limit
 ======================== ========= ========= =========== =========
-dac_min_step_ratio       0.995     0.983     0.993       > 0
-dac_max_step_ratio       1.003     0.994     1.005       <= 1.5
-tail_drift_pct           0.13      0.35      0.09        <= 0.5
-tail_code15_na           0.978     1.121     0.890
-ota_nx_na_mv             0.69      1.00      not run     <= 10
-ota_ny_nb_mv             0.09      1.48      not run     <= 10
-f0_untrimmed_50_pct      -0.30     +9.77     see 8
-f0_err_50_pct            0.30      0.25      see 8       <= 2.5
-f0_err_60_pct            0.28      0.27      see 8       <= 2.5
-depth_50_db              66.8      50.7      see 8       >= 30
-depth_60_db              61.8      55.4      see 8       >= 30
-trim_span_low            0.854     0.853     see 8       <= 0.856
-trim_span_high           1.156     1.156     see 8       >= 1.149
+dac_min_step_ratio       0.992     0.986     0.995       > 0
+dac_max_step_ratio       1.006     0.994     1.004       <= 1.5
+tail_drift_pct           0.13      0.34      0.09        <= 0.5
+tail_code15_na           0.978     1.120     0.890
+ota_nx_na_mv             2.9       3.9       not run     <= 10
+ota_ny_nb_mv             1.6       0.4       not run     <= 10
+trim_code                15        6         not run
+f0_untrimmed_50_pct      -0.30     +9.80     not run
+f0_err_50_pct            0.30      0.43      not run     <= 2.5
+f0_err_60_pct            0.28      0.41      not run     <= 2.5
+depth_50_db              66.9      50.2      not run     >= 30
+depth_60_db              61.8      54.7      not run     >= 30
+trim_span_low            0.854     0.853     not run     <= 0.856
+trim_span_high           1.156     1.156     not run     >= 1.149
+passband_dev_db          0.45      0.45      not run     <= 1
 psrr_50_db                         61.5                  >= 36
 power_uw                 0.274                           <= 1
 ======================== ========= ========= =========== =========
 
-8. Open items
-------------
+At slow_cold the trim search reached codes 15, 25 and 26 at 27 C before its start at code 24 ran out of time. Read from those sweeps with the project's notch fit, f0 is 45.51 Hz at code 15 (-9.0 %), 49.93 Hz at code 25 and 50.37 Hz at code 26, with depths of 58 to 59 dB. With the +0.7 % transconductance drift to 0 C of section 6, the error after trim would be near 0.6 %, which is an estimate and not a measurement.
 
-* benches/nodeset.inc starts vcn at 0.33 V and iref at 0.42 V, the first cut's voltages. With the new chain the whole-circuit start lost its operating point at tt code 17 from those values (nodeset-vcn-bias-chain.md). Without the two nodesets the start converged at tt, ff and ss, 23 to 149 s.
-* At slow_cold the plain whole-circuit start at code 25 ran past the bench's 20 minutes without converging, where noopiter converged in 58 s (scratch deck of the bled start). The bench tries plain first, so the trim bench timed out at slow_cold.
-* The layout of hoonel_ota must be drawn again from the new netlist (tail 0.5u/40u, XMj, cascode stacks, 24-device hoonel_nstack).
-* Mismatch of the chain's mirrors (a 4-finger sum output, 1 um2 fingers) has not been simulated.
+8. Open items
+-------------
+
+* benches/nodeset.inc starts vcn at 0.33 V and iref at 0.42 V, the first cut's voltages. With the new chain the whole-circuit start lost its operating point at tt code 17 from those values (nodeset-vcn-bias-chain.md). Without those two nodesets the start converged at tt, ff and ss in 23 to 149 s.
+* At slow_cold the whole-circuit start is not robust (slow-cold-operating-point.md). The trim bench timed out at codes 24 and 25, and the ota_op testbench at 0 C, so no slow_cold figure of the whole circuit is measured.
+* The two NMOS mirrors spread the tail current by 5.9 % (one standard deviation, ten seeds of hoonel_bias alone at tt), which takes a large part of the trim range (bias-chain-mismatch.md).

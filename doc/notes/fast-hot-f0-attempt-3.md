@@ -15,24 +15,24 @@ In the unit OTA: the tail is 0.5u/40u, the NMOS cascodes and their replicas are 
 
 ## 2. Result
 
-Trim bench, `signoff sim signoff/hoonel.toml trim --corner C --samples 0 --schematic`, on a scratch copy of the tree whose benches/nodeset.inc carried vcn = 0.58 V and iref = 0.55 V (nodeset-vcn-bias-chain.md):
+Trim bench, `signoff sim signoff/hoonel.toml trim --corner C --samples 0 --schematic`, final netlists of hoonel_bias, hoonel_ota and hoonel_nstack, run on a scratch copy of the tree whose benches/nodeset.inc has no vcn or iref line and whose Cff was 1.1 pF (nodeset-vcn-bias-chain.md):
 
 | figure | tt | fast_hot |
 |---|---|---|
 | trim_code | 15 | 6 |
-| f0_untrimmed_50_pct | -0.30 | +9.77 |
-| f0_err_50_pct | 0.30 | 0.25 |
-| f0_err_60_pct | 0.28 | 0.27 |
-| depth_50_db | 66.8 | 50.7 |
-| depth_60_db | 61.8 | 55.4 |
+| f0_untrimmed_50_pct | -0.30 | +9.80 |
+| f0_err_50_pct | 0.30 | 0.43 |
+| f0_err_60_pct | 0.28 | 0.41 |
+| depth_50_db | 66.9 | 50.2 |
+| depth_60_db | 61.8 | 54.7 |
 | trim_span_low | 0.854 | 0.853 |
 | trim_span_high | 1.156 | 1.156 |
 | passband_dev_db | 0.45 | 0.45 |
 
-These runs had the OTA cascodes drawn as a 0.3u/1u device over three 0.3u/0.13u, changed afterwards to four 0.3u/0.13u for the slow_cold operating point. Scratch AC runs of one OTA on the chain give the same transconductance drift for both within 0.15 %: +0.1 % at ff 70 C, +0.3 % at tt 70 C and +0.7 % at ss 0 C from 27 C.
+Scratch AC runs of one OTA on the chain (code 15, output held at 0.45 V) put its transconductance drift from 27 C at +0.1 % at ff 70 C, +0.3 % at tt 70 C and +0.7 % at ss 0 C, against +2.9 %, -0.9 % and +0.6 % for the first cut.
 
 Other figures on the final netlists: psrr_50_db = 61.5 at fast_hot, power_uw = 0.274 at tt, and the DAC testbench and ota_op figures in doc/bias_chain.rst section 7.
 
 ## 3. slow_cold
 
-The trim bench did not finish at slow_cold. Its whole-circuit start at code 25 ran past the bench's 20 minutes in the plain attempt. A scratch copy with noopiter tried first got past code 25 and then lost the start at code 26. The scratch AC runs put the drift at ss 0 C at +0.7 %, so the expected error after trim is under 1.3 % including the 0.5 % quantisation, but that is an estimate, not a measurement.
+The trim bench did not finish at slow_cold (slow-cold-operating-point.md). Its sweeps at 27 C before the time limit, read with the project's notch fit, put f0 at 45.51 Hz at code 15, 49.93 Hz at code 25 and 50.37 Hz at code 26. With the +0.7 % drift to 0 C from the scratch AC runs the error after trim would be near 0.6 %. That is an estimate, not a measurement, and f0_50 and f0_60 at slow_cold stay unmeasured.
