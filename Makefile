@@ -30,7 +30,7 @@ help:
 	@echo "make          controller netlist and drawn core (build/)"
 	@echo "make test     builds, runs the layout rule check and the tester tests"
 	@echo "make run      whole-circuit transient with tone and interferer at tt"
-	@echo "make signoff  every check of signoff/hoonel.toml (about 30 minutes on 8 cores)"
+	@echo "make signoff  every configuration in signoff/"
 	@echo "make crossings  each block's shortest bench at the crossing corners (outside CI)"
 	@echo "make clean    removes build/"
 

@@ -84,6 +84,15 @@ def test_search_stops_at_range_end(scale, code):
     assert result.sweeps <= 4
 
 
+def test_best_at_range_end_inside_the_range():
+    # code 0 lies just above the target and code 1 further above
+    f0_of_code = plant(scale=50.1 / (50.0 * 88 / 103))
+    result = trim_search(Bench(f0_of_code), 50.0)
+    assert result.code == 0
+    assert result.monotonic
+    assert result.sweeps <= 4
+
+
 def test_search_with_the_other_dac():
     f0_of_code = plant(scale=0.95, base=97, nominal_total=111)
     result = trim_search(Bench(f0_of_code), 50.0, nominal=14, base=97)

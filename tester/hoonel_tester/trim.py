@@ -149,14 +149,13 @@ def trim_search(measure, target_hz, kind="notch", nominal=15, base=88, codes=ran
 def _bracketed(f0_by_code, chosen, neighbours, target_hz):
     """A best code of a monotonic DAC has the target between its neighbours' f0.
 
-    At an end of the range the one neighbour must lie on the far side of the
-    chosen code from the target, or the target is beyond the range.
+    At an end of the range the chosen code is nearer the target than its one
+    neighbour, which a monotonic DAC allows wherever the target lies.
     """
-    if len(neighbours) == 2:
-        low, high = sorted(f0_by_code[code] for code in neighbours)
-        return low <= target_hz <= high
-    other = f0_by_code[neighbours[0]]
-    return (other - f0_by_code[chosen]) * (target_hz - f0_by_code[chosen]) <= 0
+    if len(neighbours) < 2:
+        return True
+    low, high = sorted(f0_by_code[code] for code in neighbours)
+    return low <= target_hz <= high
 
 
 def _local_slope(f0_by_code, chosen):
