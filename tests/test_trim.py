@@ -85,8 +85,9 @@ def test_search_stops_at_range_end(scale, code):
 
 
 def test_best_at_range_end_inside_the_range():
-    # code 0 lies just above the target and code 1 further above
-    f0_of_code = plant(scale=50.1 / (50.0 * 88 / 103))
+    # the target lies between codes 0 and 1, nearer code 0
+    f0_of_code = plant(scale=49.9 / (50.0 * 88 / 103))
+    assert f0_of_code(0) < 50.0 < f0_of_code(1)
     result = trim_search(Bench(f0_of_code), 50.0)
     assert result.code == 0
     assert result.monotonic
