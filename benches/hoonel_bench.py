@@ -118,11 +118,14 @@ def attempt(name, text):
 # sample, code, setting and temperature. The bleed is in the starting deck only;
 # no figure is read from it.
 
-# Tried in turn. On the extracted OTA the plain starting deck converged in 20 to
-# 40 s at 50 Hz but spent 7 minutes failing at 60 Hz, where noopiter converged in
-# 23 s, while noopiter at 50 Hz ran for over 7 minutes
-# (doc/notes/ota-replica-extraction.md). The order therefore follows sel60.
-START_OPTIONS = {0: ("", "noopiter"), 1: ("noopiter", "")}
+# Tried in turn, in every deck. The starting deck only gives the measured deck its
+# starting point, which then converges by Newton in a few iterations, so it runs
+# at looser tolerances: at ss, 1.08 V, code 25 the strict deck lost its start
+# through every fallback where the loose one converged in 35 s, and on tt
+# mismatch samples 1, 3 and 6 the loose decks converged in 32 to 38 s
+# (scratch starting decks, doc/notes/sample-start-operating-point.md).
+START_OPTIONS = ("noopiter", "")
+START_TOLERANCES = "reltol=1e-3 abstol=1e-12 vntol=1e-5"
 MEASURED_OPTIONS = ("", "noopiter")
 BLEED = "Rstart tbus vss 1g noisy=0"
 NODE_LINE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -166,10 +169,10 @@ def start_point(code, sel, temp=None):
     tag = f"start_c{key[0]}_s{key[1]}_t{key[2]:g}"
     dump = folder / f"{tag}.txt"
     errors = []
-    for number, options in enumerate(START_OPTIONS[key[1]]):
+    for number, options in enumerate(START_OPTIONS):
         dump.unlink(missing_ok=True)
         text = deck(tag, {"code": key[0], "sel": key[1]}, f"op\nset width=400\nprint all > {dump}", key[2],
-                    "Vsig src cm dc 0", options=options)
+                    "Vsig src cm dc 0", options=f"{options} {START_TOLERANCES}".strip())
         top = f".include {ROOT}/cells/hoonel.spice\n"
         if top not in text:
             raise BenchError(f"starting deck {tag} has no '{top.strip()}' line to swap for the bled copy")

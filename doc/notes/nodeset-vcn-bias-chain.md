@@ -18,4 +18,4 @@ benches/nodeset.inc starts vcn at 0.33 V and iref at 0.42 V, the voltages of the
 
 ## 3. Fix
 
-vcn and iref now move by about 0.5 V between fast_hot and slow_cold, so no single nodeset suits every corner: with vcn = 0.58 V and iref = 0.55 V the bled start at slow_cold, 27 C, code 15 ran past 240 s, and without the two nodesets it converged at tt, ff and ss in 31, 23 and 149 s (scratch starting decks). benches/nodeset.inc should drop its vcn and iref entries. That file is not changed here. The trim, ota_op, psrr and power runs of fast-hot-f0-attempt-3.md were made on a scratch copy of the tree that differs from the project tree in that line and in Cff, which was still 1.1 pF there (1.54 pF in the project tree since).
+vcn and iref now move by about 0.5 V between fast_hot and slow_cold, so no single nodeset suits every corner: with vcn = 0.58 V and iref = 0.55 V the bled start at slow_cold, 27 C, code 15 ran past 240 s, and without the two nodesets it converged at tt, ff and ss in 31, 23 and 149 s (scratch starting decks). benches/nodeset.inc has dropped its vcn and iref entries. The trim, ota_op, psrr and power runs of fast-hot-f0-attempt-3.md were made on a scratch copy of the tree that differs from the project tree in that line and in Cff, which was still 1.1 pF there (1.54 pF in the project tree since).

@@ -8,6 +8,26 @@ In sign-off run r12 (`.ci/run` of commit e9eaefc, extracted OTA and capacitors, 
 
 Not found. On the nominal circuit the same plain deck converged in 20 to 40 s at 50 Hz, and noopiter first ran for over 7 minutes at code 15 (doc/notes/ota-replica-extraction.md), so neither order of the two attempts is safe on every sample. The extracted junction replica XMj, whose source, drain and gate are one net, is one suspect, because the schematic OTA converged where the extracted one stalled.
 
-## 3. Fix
+## 3. Attempts
 
-None yet. The failing path costs about 9 minutes of each affected bench run and pushes the sign-off past its 2 CPU-hour budget. The next attempt should bound the failing path by count (the gmin and source step counts, and the transient operating point's own settings through ngspice's optran command) so that the second attempt starts within seconds.
+Scratch starting decks of the trim bench at code 15, 50 Hz (extracted OTA and capacitors, one ngspice run each, eight at a time on the machine) separated the nodesets from the attempt order:
+
+| deck | nodesets | attempt | result |
+|---|---|---|---|
+| ss, 1.08 V, code 15 | as in nodeset.inc | plain | lost (gmin, source stepping and transient operating point failed) |
+| ss, 1.08 V, code 15 | as in nodeset.inc | noopiter | lost |
+| ss, 1.08 V, code 15 | none at all | plain | lost |
+| ss, 1.08 V, code 15 | without vcn and iref | plain | converged, 124 s |
+| ss, 1.08 V, code 15 | without vcn and iref | noopiter | converged, 31 s |
+| tt samples 1, 3, 6 | without vcn and iref | plain | converged, 37 to 38 s on 3 and 6; sample 1 still running after 6 minutes |
+| tt samples 1, 3, 6 | without vcn and iref | noopiter | converged, 33 to 44 s |
+| ss, 1.08 V, code 25 | without vcn and iref | noopiter | lost |
+| ss, 1.08 V, code 25 | without vcn and iref | noopiter, reltol 1e-3, abstol 1e-12, vntol 1e-5 | converged, 35 s |
+| tt samples 3, 6 | without vcn and iref | the same | converged, 32 to 33 s |
+| tt samples 1, 3 | without vcn and iref | plain, reltol 1e-3, abstol 1e-12, vntol 1e-5 | converged, 36 to 38 s |
+
+Every converged deck went through about 2000 iterations of dynamic gmin stepping, so the looser tolerances cost nothing in time. From the full nodesets of a converged start, the measured deck converged in 5 to 6 Newton iterations. From the full nodesets of another code (code 15 for code 26 at ss), plain Newton failed even with itl1 = 500 and the deck went through the same gmin stepping.
+
+## 4. Fix
+
+benches/nodeset.inc has no vcn and iref entries, and every starting deck runs noopiter first, plain second, at reltol 1e-3, abstol 1e-12 and vntol 1e-5; the measured deck keeps the sign-off's tolerances. With it, the psrr bench finished on all ten tt samples (3.5 minutes each, six at a time) and the trim bench at slow_cold ran through codes 15, 26, 25, 0 and 31 and both temperatures in 6 minutes (`signoff sim signoff/hoonel.toml psrr --corner tt --samples 10` and `trim --corner slow_cold --samples 0`, scratch runs).

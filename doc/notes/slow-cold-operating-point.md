@@ -23,4 +23,4 @@ With vcn 0.58 V and iref 0.55 V as nodesets, the new OTA with the 1u-top cascode
 
 ## 3. Fix and what is open
 
-The OTA cascodes and their replicas are four 0.3u/0.13u in series, which converged at code 15. The outcome moves with small changes and no single device was found to trip it. Code 25 and above at slow_cold still lose the start, so the slow_cold trim figures are not measured.
+The OTA cascodes and their replicas are four 0.3u/0.13u in series, which converged at code 15. The outcome moves with small changes and no single device was found to trip it. Code 25 and above at slow_cold still lost the start with those nodesets. Without the vcn and iref nodesets and with the looser starting tolerances of doc/notes/sample-start-operating-point.md, the trim bench at slow_cold converged at every code it visited (15, 26, 25, 0 and 31).
