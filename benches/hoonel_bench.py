@@ -207,6 +207,19 @@ def ac_sweep(name, code, sel, node="out", temp=None, sweep=AC_SWEEP, source="ac 
     return Sweep.from_wrdata(data, f"v({node})")
 
 
+def step_guard(starts, span, step):
+    """Unconnected PWL source with a corner every step over span after each start.
+
+    Its corners are breakpoints, so ngspice cannot step across a fast edge of the
+    controller's pins and settle a partly open latch on the wrong side
+    (doc/notes/views-strobe-edge.md, doc/notes/func-reset-edge.md)."""
+    count = int(round(span / step))
+    corners = [0.0] + sorted(start + step * number for start in starts for number in range(count + 1))
+    points = [f"{time:.9g} {1e-3 * (number % 2):g}" for number, time in enumerate(corners)]
+    lines = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    return "Vguard guard 0 PWL(\n+ " + "\n+ ".join(lines) + ")"
+
+
 def extra_params(extra):
     return dict(item.split("=") for item in extra.split()) if extra else {}
 

@@ -43,23 +43,15 @@ VECTORS = {"samp": "v(samp)", "vin": "v(vin)", "n2": "v(xdut.n2)", "nbp": "v(xdu
            **{f"en_{switch}_b": f"v(xdut.xmux.en_{switch}_b)" for switch in SWITCHES}}
 
 
-def guard():
-    """PWL source with a corner every GUARD_STEP across each strobe rise and fall."""
-    starts = np.concatenate([EDGES, EDGES + STROBE_EDGE + STROBE_HIGH])
-    count = int(round(STROBE_EDGE / GUARD_STEP))
-    corners = [0.0] + sorted(start + GUARD_STEP * number for start in starts for number in range(count + 1))
-    points = [f"{time:.9g} {1e-3 * (number % 2):g}" for number, time in enumerate(corners)]
-    lines = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
-    return "Vguard guard 0 PWL(\n+ " + "\n+ ".join(lines) + ")"
-
-
 def body():
     data = bench.data_files("views", ("tran",))["tran"]
     # trtol 1, because the flops of hoonel_ctrl flip between time points at the
     # default of 7 (doc/notes/ctrl-transient-tolerances.md)
     ramp_end = STEP + SLOPE * (STOP - STEP_AT - STEP_RISE)
     elements = "\n".join([f"Vsig src cm dc 0 PWL(0 0 {STEP_AT:g} 0 {STEP_AT + STEP_RISE:g} {STEP:g} {STOP:g} {ramp_end:g})",
-                          guard(), ".option trtol=1"])
+                          bench.step_guard(np.concatenate([EDGES, EDGES + STROBE_EDGE + STROBE_HIGH]),
+                                           STROBE_EDGE, GUARD_STEP),
+                          ".option trtol=1"])
     names = " ".join(VECTORS.values())
     control = f"save {names}\ntran 20u {STOP:g} 0 50u\nwrdata {data} {names}"
     params = {"code": bench.NOMINAL_CODE, "sel": 0, "reset_hold": 0,

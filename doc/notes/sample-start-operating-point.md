@@ -26,7 +26,7 @@ Scratch starting decks of the trim bench at code 15, 50 Hz (extracted OTA and ca
 | tt samples 3, 6 | without vcn and iref | the same | converged, 32 to 33 s |
 | tt samples 1, 3 | without vcn and iref | plain, reltol 1e-3, abstol 1e-12, vntol 1e-5 | converged, 36 to 38 s |
 
-Every converged deck went through about 2000 iterations of dynamic gmin stepping, so the looser tolerances cost nothing in time. From the full nodesets of a converged start, the measured deck converged in 5 to 6 Newton iterations. From the full nodesets of another code (code 15 for code 26 at ss), plain Newton failed even with itl1 = 500 and the deck went through the same gmin stepping.
+Every converged deck went through about 2000 iterations of dynamic gmin stepping, so the looser tolerances cost nothing in time. From the full nodesets of a converged start, the measured deck converged in 5 to 6 Newton iterations. With itl2 = 200 (the iteration limit of each gmin step) the same loose decks took 3400 to 3650 iterations and 64 to 68 s, about twice as long, so the default stays. Dynamic gmin stepping starts from zero on every node, so no nodeset shortens it. From the full nodesets of another code (code 15 for code 26 at ss), plain Newton failed even with itl1 = 500 and the deck went through the same gmin stepping.
 
 ## 4. Fix
 
