@@ -8,67 +8,28 @@
 * Reference input
 * ------------------------------------------------------------------------------
 
-* NMOS finger: eight 1u/0.13u in series, 1.04 squares and 1 um2 of gate.
-* Minimum length has the highest lv threshold, so the diode sits near 160 mV
-* at ff 70 C with 1.25 nA a finger; long devices would sit near 10 mV.
+* Each mirror device is one long NMOS device. Long lv NMOS devices have a low
+* threshold, so W/L stays near 1/100 to keep the diode saturated at ff 70 C.
+* Their gate current grows with the square of the length (34 pA a 1u/100u
+* device at ff 70 C), which caps the length at 100 um.
 
-* reference diode, 8 fingers at 10 nA
-XN0_1  m0     m0    a1     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u  $ 8 fingers: 1.25 nA each
-XN0_2  a1     m0    a2     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0_3  a2     m0    a3     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0_4  a3     m0    a4     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0_5  a4     m0    a5     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0_6  a5     m0    a6     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0_7  a6     m0    a7     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0_8  a7     m0    vss    vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-
-* cascode diode, its drain iref is the cascode gate of every NMOS output
-XN0c1  iref   iref  c1     vss  sg13_lv_nmos w=4u l=1u ng=4 ad=0.68p as=0.68p pd=6.7u ps=6.7u  $ 4u/1u over three 0.13u: the long top takes the drain swing, the short ones keep Vgs above 4 UT at ff 70 C
-XN0c2  c1     iref  c2     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0c3  c2     iref  c3     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0c4  c3     iref  m0     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
+* reference diode and its cascode diode, iref is the cascode gate of every output
+XN0    m0     m0    vss    vss  sg13_lv_nmos w=1u l=100u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 100 um2 for matching; Vgs 177 mV at ff 70 C, 27 mV above saturation
+XN0c   iref   iref  m0     vss  sg13_lv_nmos w=0.3u l=20u ad=0.1p as=0.1p pd=1.28u ps=1.28u  $ narrow and long: Vgs 167 mV at ff 70 C, so the outputs sit within 8 mV of m0
 
 * copy to the DAC reference, 10 nA
-XN0o1  o0     m0    b1     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0o2  b1     m0    b2     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0o3  b2     m0    b3     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0o4  b3     m0    b4     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0o5  b4     m0    b5     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0o6  b5     m0    b6     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0o7  b6     m0    b7     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0o8  b7     m0    vss    vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0p1  p0     iref  e1     vss  sg13_lv_nmos w=4u l=1u ng=4 ad=0.68p as=0.68p pd=6.7u ps=6.7u
-XN0p2  e1     iref  e2     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0p3  e2     iref  e3     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0p4  e3     iref  o0     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
+XN0o   o0     m0    vss    vss  sg13_lv_nmos w=1u l=100u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XN0p   p0     iref  o0     vss  sg13_lv_nmos w=0.3u l=20u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 
-* copy to the switch-gate replica, 2.5 nA
-XN0q1  oq     m0    f1     vss  sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.34p pd=3.4u ps=3.4u  $ 2 fingers
-XN0q2  f1     m0    f2     vss  sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.34p pd=3.4u ps=3.4u
-XN0q3  f2     m0    f3     vss  sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.34p pd=3.4u ps=3.4u
-XN0q4  f3     m0    f4     vss  sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.34p pd=3.4u ps=3.4u
-XN0q5  f4     m0    f5     vss  sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.34p pd=3.4u ps=3.4u
-XN0q6  f5     m0    f6     vss  sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.34p pd=3.4u ps=3.4u
-XN0q7  f6     m0    f7     vss  sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.34p pd=3.4u ps=3.4u
-XN0q8  f7     m0    vss    vss  sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.34p pd=3.4u ps=3.4u
-XN0r1  pc     iref  g1     vss  sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.34p pd=3.4u ps=3.4u
-XN0r2  g1     iref  g2     vss  sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.34p pd=3.4u ps=3.4u
-XN0r3  g2     iref  g3     vss  sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.34p pd=3.4u ps=3.4u
-XN0r4  g3     iref  oq     vss  sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.34p pd=3.4u ps=3.4u
+* copy to the switch-gate replica, 3.1 nA
+* At ss 0 C XN0r has only 74 mV across it and leaves saturation. XN0q keeps
+* 290 mV and still sets the current.
+XN0q   oq     m0    vss    vss  sg13_lv_nmos w=0.5u l=200u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ 0.29 to 0.32 of iref over the corners; 0.25u/100u gave 0.21 to 0.43
+XN0r   pc     iref  oq     vss  sg13_lv_nmos w=0.3u l=20u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 
 * buffer bias, 10 nA untrimmed
-XN0b1  ob     m0    h1     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0b2  h1     m0    h2     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0b3  h2     m0    h3     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0b4  h3     m0    h4     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0b5  h4     m0    h5     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0b6  h5     m0    h6     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0b7  h6     m0    h7     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0b8  h7     m0    vss    vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0a1  ibuf   iref  k1     vss  sg13_lv_nmos w=4u l=1u ng=4 ad=0.68p as=0.68p pd=6.7u ps=6.7u
-XN0a2  k1     iref  k2     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0a3  k2     iref  k3     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
-XN0a4  k3     iref  ob     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p pd=13.4u ps=13.4u
+XN0b   ob     m0    vss    vss  sg13_lv_nmos w=1u l=100u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XN0a   ibuf   iref  ob     vss  sg13_lv_nmos w=0.3u l=20u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 
 * ------------------------------------------------------------------------------
 * Trim DAC, (88 + code) units steered to dac or to vss
@@ -84,7 +45,7 @@ XN0a4  k3     iref  ob     vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.36p
 XP0    p0     p0    vdd    vdd  sg13_lv_pmos w=17.5u l=20u ng=35 ad=3.0p as=3.0p pd=41u ps=41u  $ 35 units: 0.29 nA each
 
 * units
-XUf    yf     p0    vdd    vdd  sg13_lv_pmos w=39u l=20u ng=78 ad=6.6p as=6.6p pd=92u ps=92u  $ 78 of the 88 fixed units; the other 10 feed the vc1 shifter
+XUf    yf     p0    vdd    vdd  sg13_lv_pmos w=44u l=20u ng=88 ad=7.45p as=7.45p pd=104u ps=104u  $ the 88 fixed units
 XU0    y0     p0    vdd    vdd  sg13_lv_pmos w=0.5u l=20u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XU1    y1     p0    vdd    vdd  sg13_lv_pmos w=1u l=20u ng=2 ad=0.17p as=0.17p pd=2.7u ps=2.7u
 XU2    y2     p0    vdd    vdd  sg13_lv_pmos w=2u l=20u ng=4 ad=0.34p as=0.34p pd=4.7u ps=4.7u
@@ -92,13 +53,13 @@ XU3    y3     p0    vdd    vdd  sg13_lv_pmos w=4u l=20u ng=8 ad=0.68p as=0.68p p
 XU4    y4     p0    vdd    vdd  sg13_lv_pmos w=8u l=20u ng=16 ad=1.36p as=1.36p pd=19u ps=19u
 
 * switch-gate replica, pc = p0 - Vsg of a switch
-XPq    q      q     vdd    vdd  sg13_lv_pmos w=4u l=20u ng=8 ad=0.68p as=0.68p pd=9.4u ps=9.4u  $ 8 units at 2.5 nA, density of p0
-XPqc   pc     pc    q      vdd  sg13_lv_pmos w=0.6u l=0.5u ng=4 ad=0.09p as=0.09p pd=3u ps=3u  $ 4 switch fingers, 2 units each
+XPq    q      q     vdd    vdd  sg13_lv_pmos w=5u l=20u ng=10 ad=0.85p as=0.85p pd=11.7u ps=11.7u  $ 10 units at 3.1 nA, near the density of p0
+XPqc   pc     pc    q      vdd  sg13_lv_pmos w=0.75u l=0.5u ng=5 ad=0.11p as=0.11p pd=3.75u ps=3.75u  $ 5 switch fingers, 2 units each
 
 * steering switches, a 0.15u/0.5u finger for two units, 0.15u/1u for bit 0
 * Minimum width: the drain overlap and junction of a closed switch feed dac
 * about 0.5 pA at ff 70 C whatever its length.
-XSf    dac    pc    yf     vdd  sg13_lv_pmos w=5.85u l=0.5u ng=39 ad=0.88p as=0.88p pd=29.3u ps=29.3u  $ always closed, so yf sits where y0..y4 sit
+XSf    dac    pc    yf     vdd  sg13_lv_pmos w=6.6u l=0.5u ng=44 ad=0.99p as=0.99p pd=33.1u ps=33.1u  $ always closed, so yf sits where y0..y4 sit
 XS0    dac    gs0   y0     vdd  sg13_lv_pmos w=0.15u l=1u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 XD0    vss    gd0   y0     vdd  sg13_lv_pmos w=0.15u l=1u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 XS1    dac    gs1   y1     vdd  sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
@@ -148,39 +109,17 @@ XG4dn  gd4    tb4   pc     vss  sg13_lv_nmos w=0.15u l=0.5u ad=0.05p as=0.05p pd
 * Sum mirror, dac to the tail diode
 * ------------------------------------------------------------------------------
 
-* sum diode, 10 fingers; no cascode, so dac stays low enough for the switches at ss 0 C
-XN1_1  dac    dac   j1     vss  sg13_lv_nmos w=10u l=1u ng=10 ad=1.7p as=1.7p pd=16.8u ps=16.8u  $ 10 fingers: 2.9 nA each at code 15; the 1u-long top cuts DIBL, so 4/10 holds within 0.02 % over the codes
-XN1_2  j1     dac   j2     vss  sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.7p as=1.7p pd=16.8u ps=16.8u
-XN1_3  j2     dac   j3     vss  sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.7p as=1.7p pd=16.8u ps=16.8u
-XN1_4  j3     dac   j4     vss  sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.7p as=1.7p pd=16.8u ps=16.8u
-XN1_5  j4     dac   j5     vss  sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.7p as=1.7p pd=16.8u ps=16.8u
-XN1_6  j5     dac   j6     vss  sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.7p as=1.7p pd=16.8u ps=16.8u
-XN1_7  j6     dac   j7     vss  sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.7p as=1.7p pd=16.8u ps=16.8u
-XN1_8  j7     dac   vss    vss  sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.7p as=1.7p pd=16.8u ps=16.8u
+* The long sum diode sits low (268 mV at ss 0 C), so a cascode diode fits
+* above it and dac still leaves the switches 200 mV at ss 0 C. The two cascodes
+* run at one density, so o1 equals m1 at every code.
 
-* output, 4 fingers, cascoded at the diode's Vds
-XN1o1  o1     dac   l1     vss  sg13_lv_nmos w=4u l=1u ng=4 ad=0.68p as=0.68p pd=6.7u ps=6.7u  $ 4/10 with 35 reference units sets f0 at code 15
-XN1o2  l1     dac   l2     vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=0.68p pd=6.7u ps=6.7u
-XN1o3  l2     dac   l3     vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=0.68p pd=6.7u ps=6.7u
-XN1o4  l3     dac   l4     vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=0.68p pd=6.7u ps=6.7u
-XN1o5  l4     dac   l5     vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=0.68p pd=6.7u ps=6.7u
-XN1o6  l5     dac   l6     vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=0.68p pd=6.7u ps=6.7u
-XN1o7  l6     dac   l7     vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=0.68p pd=6.7u ps=6.7u
-XN1o8  l7     dac   vss    vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=0.68p pd=6.7u ps=6.7u
-XN1c1  vbp    vc1   t1     vss  sg13_lv_nmos w=4u l=1u ng=4 ad=0.68p as=0.68p pd=6.7u ps=6.7u
-XN1c2  t1     vc1   t2     vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=0.68p pd=6.7u ps=6.7u
-XN1c3  t2     vc1   t3     vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=0.68p pd=6.7u ps=6.7u
-XN1c4  t3     vc1   o1     vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=0.68p pd=6.7u ps=6.7u
+* sum diode and its cascode diode, dac is the cascode gate of the output
+XN1cd  dac    dac   m1     vss  sg13_lv_nmos w=3u l=20u ng=10 ad=0.51p as=0.51p pd=9.7u ps=9.7u  $ 10 fingers of 0.3u/20u at 2.9 nA each, the density of XN1c
+XN1    m1     m1    vss    vss  sg13_lv_nmos w=2.5u l=100u ng=5 ad=0.43p as=0.43p pd=5.85u ps=5.85u  $ 5 fingers of 0.5u/100u: 250 um2, 17 mV above saturation at ff 70 C code 0
 
-* cascode gate shifter, vc1 = dac + Vgs of one cascode finger
-* Ten fixed DAC units flow through it into dac, so vc1 follows dac over the
-* code range and o1 stays at the diode's Vds; a fixed replica let the 4/10
-* ratio fall 0.4 % from code 0 to code 31.
-XPv    vc1    p0    vdd    vdd  sg13_lv_pmos w=5u l=20u ng=10 ad=0.85p as=0.85p pd=11.7u ps=11.7u  $ 10 DAC units: 2.9 nA, one cascode finger's density
-XNv1   vc1    vc1   u1     vss  sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNv2   u1     vc1   u2     vss  sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNv3   u2     vc1   u3     vss  sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNv4   u3     vc1   dac    vss  sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* output, 2 fingers
+XN1o   o1     m1    vss    vss  sg13_lv_nmos w=1u l=100u ng=2 ad=0.17p as=0.17p pd=2.34u ps=2.34u  $ 2/5 with 35 reference units sets f0 at code 15
+XN1c   vbp    dac   o1     vss  sg13_lv_nmos w=1.2u l=20u ng=4 ad=0.2p as=0.2p pd=3.88u ps=3.88u  $ 4 fingers of 0.3u/20u
 
 * ------------------------------------------------------------------------------
 * Tail diode, 12 units at 50 Hz and 10 at 60 Hz
