@@ -170,31 +170,25 @@ sample 10  12     50.004 Hz    0.01 %       0.05 %       73.5 dB
 
 At tt the untrimmed notch is 1.03 % low and the trim span is 0.854 to 1.156. The samples trim to codes 12 to 19, which puts their untrimmed notches within about 4 % of nominal. The depth at 60 Hz is 62.8 dB or more on every sample.
 
-The whole-circuit figures below were measured with the previous NMOS stacks (signoff sim, schematic). Only the tt trim rows have been repeated on this chain, in the run above. The trim, ota_op, psrr and power runs were made on a scratch copy of the tree whose benches/nodeset.inc has no vcn or iref line (section 9) and whose Cff was still 1.1 pF.
+The trim bench at the other two corners and the power bench ran on this netlist as well (signoff sim of commit c3c6a98, hoonel_ota and hoonel_caps extracted, the other blocks schematic). Their figures are listed below.
 
-======================== ========= ========= =========== =========
-figure                   tt        fast_hot  slow_cold   limit
-======================== ========= ========= =========== =========
-ota_nx_na_mv             2.9       3.9       not run     <= 10
-ota_ny_nb_mv             1.6       0.4       not run     <= 10
-trim_code                15        6         not run
-f0_untrimmed_50_pct      -0.30     +9.80     not run
-f0_err_50_pct            0.30      0.43      not run     <= 2.5
-f0_err_60_pct            0.28      0.41      not run     <= 2.5
-depth_50_db              66.9      50.2      not run     >= 30
-depth_60_db              61.8      54.7      not run     >= 30
-trim_span_low            0.854     0.853     not run     <= 0.856
-trim_span_high           1.156     1.156     not run     >= 1.149
-passband_dev_db          0.45      0.45      not run     <= 1
-psrr_50_db                         61.5                  >= 36
-power_uw                 0.274                           <= 1
-======================== ========= ========= =========== =========
+======================== ========= =========== =========
+figure                   fast_hot  slow_cold   limit
+======================== ========= =========== =========
+trim_code                8         26
+f0_untrimmed_50_pct      +7.90     -9.40       -25 to 25
+f0_err_50_pct            0.24      0.95        <= 2.5
+f0_err_60_pct            0.20      0.92        <= 2.5
+depth_50_db              52.4      51.9        >= 30
+depth_60_db              56.9      52.5        >= 30
+trim_span_low            0.853     0.854       <= 0.856
+trim_span_high           1.156     1.155       >= 1.149
+passband_dev_db          0.44      0.43        <= 1
+======================== ========= =========== =========
 
-At slow_cold the trim search reached codes 15, 25 and 26 at 27 C before its start at code 24 ran out of time. Read from those sweeps with the project's notch fit, f0 is 45.51 Hz at code 15 (-9.0 %), 49.93 Hz at code 25 and 50.37 Hz at code 26, with depths of 58 to 59 dB. With the +0.7 % transconductance drift to 0 C of section 7, the error after trim would be near 0.6 %, which is an estimate and not a measurement.
+The power bench reads 0.290 uW at tt. With the planted fault buffer_bias_ten_units applied (XN0b and XN0a ten times as wide) it reads 1.79 uW, so the fault is caught by the power figure.
 
 9. Open items
 -------------
 
-* benches/nodeset.inc starts vcn at 0.33 V and iref at 0.42 V, the first cut's voltages. With the chain of that time the whole-circuit start lost its operating point at tt code 17 from those values (nodeset-vcn-bias-chain.md). Without those two nodesets the start converged at tt, ff and ss in 23 to 149 s.
-* At slow_cold the whole-circuit start is not robust (slow-cold-operating-point.md). The trim bench timed out at codes 24 and 25, and the ota_op testbench at 0 C, so no slow_cold figure of the whole circuit is measured.
-* The planted fault buffer_bias_ten_units patches the eight-device stack of N0b, which no longer exists, so it no longer applies. Its slip must be drawn again on XN0b and XN0a (for example ten times their width).
+No item of the chain itself is open. The starting operating points of the whole circuit converge at slow_cold and on the samples since benches/nodeset.inc lost its vcn and iref entries and the starting deck runs at looser tolerances (doc/notes/sample-start-operating-point.md).

@@ -49,7 +49,7 @@ hoonel_ota     unit OTA, 0.98 nA tail, about 31 nS at tt, input wells on the
                common source, junction replica on cs, mirror units of
                hoonel_nstack, drawn (layout/hoonel_ota.tcl)
 hoonel_nstack  NMOS mirror unit, 24 short devices in series
-hoonel_bias    reference stacks at 10 nA, steered PMOS DAC (88 + code)/103 with
+hoonel_bias    long-device NMOS mirrors at 10 nA, steered PMOS DAC (88 + code)/103 with
                a replica switch rail, sum mirror, tail diode with a 6/5 step
                for sel60, replicas for vcn and vcp, irep and buffer bias
                (doc/bias_chain.rst)
@@ -63,7 +63,7 @@ hoonel_ctrl    test-mode controller, 18 cells of sg13g2_stdcell
 hoonel         top level
 ============== ===================================================================
 
-The lv NMOS of this PDK has a very low threshold at long channel length: a 0.9u/0.26u diode at 0.3 nA sits at 7 mV at ff 70 C, a 0.9u/0.13u one at 32 mV. The recycling mirrors, the cascodes and every mirror of the bias chain are therefore stacks of minimum-length devices, so each stays saturated at ff 70 C. The replica in hoonel_bias holds the folding nodes at the mirror diode voltage (own rows ota_fold_x and ota_fold_y), so the 1:3 ratio does not depend on saturation.
+The lv NMOS of this PDK has a very low threshold at long channel length: a 0.9u/0.26u diode at 0.3 nA sits at 7 mV at ff 70 C, a 0.9u/0.13u one at 32 mV. The recycling mirrors and the cascodes of the OTA are therefore stacks of minimum-length devices, so each stays saturated at ff 70 C. The mirrors of the bias chain are single long devices at W/L near 1/100 instead, which keeps their diodes saturated at ff 70 C and gives them 100 to 250 um2 of gate for matching (doc/bias_chain.rst). The replica in hoonel_bias holds the folding nodes at the mirror diode voltage (own rows ota_fold_x and ota_fold_y), so the 1:3 ratio does not depend on saturation.
 
 4. Trim and test mode
 ---------------------
