@@ -10,12 +10,14 @@
 Vsig src cm dc 0
 
 * The record runs 10 ms past the 200 ms limit, so a later settling shows as a
-* figure above it or as no settling at all.
+* figure above it or as no settling at all. Steps of up to 50 us stopped the
+* slow_cold deck with 'timestep too small' at 51.8 ms, where the band-pass
+* node leaves the rail (doc/notes/startup-slow-cold-step.md).
 .control
 set wr_singlescale
 set wr_vecnames
 save v(samp)
-tran 20u 210m 0 50u
+tran 20u 210m 0 20u
 wrdata startup.dat v(samp)
 .endc
 .end
