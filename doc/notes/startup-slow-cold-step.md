@@ -17,7 +17,7 @@ Scratch copies of the deck at slow_cold, one ngspice run each, with several othe
 | as written (reltol 3e-4, steps up to 50 us) | timestep too small at 51.78 ms | - | - |
 | reltol 1e-4 | ran through, 408 s | ran through, 1451 s | 157.5 ms |
 | steps up to 20 us | ran through, 364 s | ran through, 1319 s | 157.5 ms |
-| trtol 1 | slower than both, stopped at 444 s | - | - |
+| trtol 1 | not at 52 ms after 444 s, ended there | - | - |
 
 ## 4. Fix
 
