@@ -33,3 +33,13 @@ Two attempts at the operating points did not help and were taken out again. A bl
 - The func record is 160 ms with its window from 60 to 160 ms, 4.7 ring-down time constants of the Q = 2 notch after the tones start, instead of 250 ms with the window from 150 ms.
 - The startup record is 210 ms, 10 ms past the limit, so a later settling still shows as a figure above 200 ms or as no settling.
 - On a mismatch sample the trim bench leaves out the untrimmed and code 0 and 31 sweeps, which no row judges there and which cost three starting operating points.
+
+## 5. Where the time goes with the new chain
+
+The bias chain and the OTA of the current core grew the whole circuit to about 2050 PSP devices (1990 with the long-device mirrors of the bias chain): seven OTAs of eight 24-device mirror stacks hold 1344 of them, the chain's four replica stacks 96 more, the controller's standard cells 294 and the chain the rest. Each PSP device adds three internal nodes, so a whole-circuit deck solves about 8000 equations, and 83 % of the analysis time of an operating point is spent loading the devices (`rusage all` of a scratch starting deck: 2310 iterations, 28 s, 23 s of it in the matrix load). The time of every whole-circuit deck therefore scales with the device count.
+
+A starting operating point takes about 2000 iterations of dynamic gmin stepping, 30 to 40 s, whatever its nodesets, because that method starts from zero on every node (doc/notes/sample-start-operating-point.md). The measured deck that follows it converges in 5 to 6 iterations, about 5 s, most of it spent expanding the netlist. A trim search visits three to five codes, each with its own start, so a trim or psrr run on a sample costs 3 to 4 minutes and a func run at a corner 15 minutes, two thirds of it in the 160 ms transient (scratch `signoff sim` runs, eight at a time on the machine).
+
+## 6. Open
+
+The runs still add up to well over 2 CPU-hours, and the start-up deck runs about 22 minutes at slow_cold on its own (scratch run with 20 us steps, doc/notes/startup-slow-cold-step.md). The lever that remains is the device count of the mirror stacks (fewer, wider minimum-length devices a stack), which trades against their flicker noise, the noise rows having 2.3 uVrms of margin at fast_hot. When a starting operating point fails its first attempt, the fallbacks of ngspice (true gmin stepping, source stepping and the transient operating point) take about 8 minutes before the second attempt starts; this happened once in the 25 crossing runs (doc/crossings.rst).
