@@ -84,7 +84,7 @@ REPLICA   n2                        irep (to vss otherwise)
 5. Results
 ----------
 
-The results of every row at every corner and on the mismatch samples, with the source of each figure and the run that made it, are in the README's results table (sign-off run r12, commit e9eaefc). The rows of the drawn blocks are in their own configurations, signoff/hoonel_ota.toml and signoff/hoonel_caps.toml.
+The results of every row at every corner and on the mismatch samples, with the source of each figure and the run that made it, are in the README's results table (sign-off run r13, commit cf4a2e3). The rows of the drawn blocks are in their own configurations, signoff/hoonel_ota.toml and signoff/hoonel_caps.toml.
 
 The rppd and cap_cmim low-pass isolates the ADC sampler from the buffer's loop: the loop closes at the drive node, ahead of the 1 MOhm, so the stab bench reads the same phase margin with 0.2 pF and 2.2 pF on out. The tester holds atb at 0.6 V in the REPLICA view, where the gate current of the closed transmission gate is about 3 % of irep; at 0.1 V it would be half of it.
 

@@ -42,4 +42,4 @@ A starting operating point takes about 2000 iterations of dynamic gmin stepping,
 
 ## 6. Open
 
-The runs still add up to well over 2 CPU-hours, and the start-up deck runs about 22 minutes at slow_cold on its own (scratch run with 20 us steps, doc/notes/startup-slow-cold-step.md). The lever that remains is the device count of the mirror stacks (fewer, wider minimum-length devices a stack), which trades against their flicker noise, the noise rows having 2.3 uVrms of margin at fast_hot. When a starting operating point fails its first attempt, the fallbacks of ngspice (true gmin stepping, source stepping and the transient operating point) take about 8 minutes before the second attempt starts; this happened once in the 25 crossing runs (doc/crossings.rst).
+Sign-off run r13 (the `.ci/run` of commit cf4a2e3) took 42 minutes on 8 cores and 230 CPU-minutes; its start-up runs took 22 to 23 minutes and its func runs 16 to 18 minutes each (README.md). The lever that remains is the device count of the mirror stacks (fewer, wider minimum-length devices a stack), which trades against their flicker noise, the noise rows having 2.3 uVrms of margin at fast_hot. When a starting operating point fails its first attempt, the fallbacks of ngspice (true gmin stepping, source stepping and the transient operating point) take about 8 minutes before the second attempt starts; this happened once in the 25 crossing runs (doc/crossings.rst).
