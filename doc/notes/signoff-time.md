@@ -42,4 +42,4 @@ A starting operating point takes about 2000 iterations of dynamic gmin stepping,
 
 ## 6. Open
 
-Sign-off run r13 (the `.ci/run` of commit cf4a2e3) took 42 minutes on 8 cores and 230 CPU-minutes; its start-up runs took 22 to 23 minutes and its func runs 16 to 18 minutes each (README.md). The lever that remains is the device count of the mirror stacks (fewer, wider minimum-length devices a stack), which trades against their flicker noise, the noise rows having 2.3 uVrms of margin at fast_hot. When a starting operating point fails its first attempt, the fallbacks of ngspice (true gmin stepping, source stepping and the transient operating point) take about 8 minutes before the second attempt starts; this happened once in the 25 crossing runs (doc/crossings.rst).
+Sign-off run r13 (the `.ci/run` of commit cf4a2e3) took 42 minutes on 8 cores and 230 CPU-minutes; its start-up runs took 22 to 23 minutes and its func runs 16 to 18 minutes each (README.md). Halving the device count of the mirror stacks would cut the deck time by about 40 %, but no 12-device stack keeps both the noise rows and the notch frequency at fast_hot: wide devices keep the gate area for flicker but lower the diode voltage, so the OTA's transconductance falls from 27 to 70 C at ff, and narrow ones keep the diode but raise the noise over 50 uVrms (doc/notes/nstack-device-count.md). The stacks stay at 24 devices. When a starting operating point fails its first attempt, the fallbacks of ngspice (true gmin stepping, source stepping and the transient operating point) take about 8 minutes before the second attempt starts; this happened once in the 25 crossing runs (doc/crossings.rst).
