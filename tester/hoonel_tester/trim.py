@@ -122,7 +122,7 @@ def trim_search(measure, target_hz, kind="notch", nominal=15, base=88, codes=ran
         neighbours = [codes[i] for i in (index - 1, index + 1) if 0 <= i < len(codes)]
         missing = [code for code in neighbours if code not in result.f0_by_code]
         if not missing and (backward_steps(result.f0_by_code)
-                            or not _bracketed(result.f0_by_code, chosen, neighbours, target_hz)):
+                            or not _bracketed(result.f0_by_code, neighbours, target_hz)):
             result.monotonic = False
             for code in codes:
                 if code not in result.f0_by_code:
@@ -146,7 +146,7 @@ def trim_search(measure, target_hz, kind="notch", nominal=15, base=88, codes=ran
     raise MeasurementError("trim search did not settle on a code")
 
 
-def _bracketed(f0_by_code, chosen, neighbours, target_hz):
+def _bracketed(f0_by_code, neighbours, target_hz):
     """A best code of a monotonic DAC has the target between its neighbours' f0.
 
     At an end of the range the chosen code is nearer the target than its one
