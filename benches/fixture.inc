@@ -3,7 +3,7 @@
 * ==============================================================================
 
 * bench controls
-.param code=15 sel=0 reset_hold=1 ramp=0
+.param code=15 sel=0 reset_hold=1 ramp=0 sample_from=0
 * strobe: first rising edge at strobe_at, high for strobe_high, every strobe_period
 .param strobe_at=10 strobe_high=0.5m strobe_period=2m
 .param b4={floor(code/16)}
@@ -161,9 +161,10 @@ Batb   atbr 0    V = {0.6*ramp} * v(rampn)
 * The switches are sized for the 1 kS/s rate: about 60 kOhm on, so 2 pF settles
 * in about 1 us of the 0.5 ms track. Wider switches change no settled sample but
 * make the charge sharing a 10 ns event that costs a fifth of the transient time.
-Vphi   phir  0   PULSE({vdd} 0 0.5m 1u 1u 0.498m 1m)
-Vphib  phibr 0   PULSE(0 {vdd} 0.5m 1u 1u 0.498m 1m)
-Vrsp   rspr  0   PULSE(0 {vdd} 0.505m 1u 1u 0.488m 1m)
+* Before sample_from the sampler tracks out without a hold or a reset.
+Vphi   phir  0   PULSE({vdd} 0 {sample_from+0.5m} 1u 1u 0.498m 1m)
+Vphib  phibr 0   PULSE(0 {vdd} {sample_from+0.5m} 1u 1u 0.498m 1m)
+Vrsp   rspr  0   PULSE(0 {vdd} {sample_from+0.505m} 1u 1u 0.488m 1m)
 Bphi   phis  0   V = v(phir) * v(rampn)
 Bphib  phibs 0   V = v(phibr) * v(rampn)
 Brsp   rsps  0   V = v(rspr) * v(rampn)

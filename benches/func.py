@@ -14,10 +14,15 @@ AMPLITUDE = 10e-3
 # the tones start, when their start-up transient lies 40 dB under the input.
 STOP = 0.16
 WINDOW = (0.06, 0.16)
-# reltol 3e-4 instead of the sign-off's 1e-4 moved no end-of-track sample by more
-# than 2 uV on a 20 ms record and saves a fifth of the time. A looser trtol (14)
-# saved another tenth but stopped the start-up deck at the reset edge.
-OPTIONS = ".option reltol=3e-4"
+# The sampler holds and resets from 50 ms, ten periods before the window opens.
+# Until then it tracks out through its closed switch, the same load without the
+# four edges a period that take four fifths of the time points.
+SAMPLE_FROM = 0.05
+# On a 20 ms record reltol 1e-3 moved no end-of-track sample by more than 1 uV
+# from reltol 3e-4 (itself within 2 uV of the sign-off's 1e-4) and took a sixth
+# fewer time points. A looser trtol (14) saved another tenth but stopped the
+# start-up deck at the reset edge.
+OPTIONS = ".option reltol=1e-3"
 # The reset release at 20 us (10 ns edge) stopped the slow_cold deck with
 # 'timestep too small' at node rst_n; steps of 2 ns across it get through
 # (doc/notes/func-reset-edge.md).
@@ -34,9 +39,10 @@ def body():
                 f"Vhum mid cm dc 0 SIN(0 {AMPLITUDE} {HUM_HZ})\n{OPTIONS}\n"
                 f"{bench.step_guard([RESET_AT - 50e-9], span=150e-9, step=2e-9)}")
 
-    # from the operating point, sampler running, reset released at 20 us
+    # from the operating point, sampler tracking until SAMPLE_FROM, reset released at 20 us
     control = f"save v(samp) v(xdut.en_n2) v(xdut.en_vin)\ntran 20u {STOP} 0 50u\nwrdata {data} v(samp) v(xdut.en_n2) v(xdut.en_vin)"
-    bench.run_from_start("func", {"code": result.code, "sel": 0, "reset_hold": 0}, control, elements=stimulus)
+    bench.run_from_start("func", {"code": result.code, "sel": 0, "reset_hold": 0, "sample_from": SAMPLE_FROM},
+                         control, elements=stimulus)
 
     time, vectors = read_wrdata(data, ["v(samp)", "v(xdut.en_n2)", "v(xdut.en_vin)"])
 

@@ -124,12 +124,21 @@ def attempt(name, text):
 # through every fallback where the loose one converged in 35 s, and on tt
 # mismatch samples 1, 3 and 6 the loose decks converged in 32 to 38 s
 # (scratch starting decks, doc/notes/sample-start-operating-point.md).
-START_OPTIONS = ("noopiter", "")
+#
+# The first attempt is source stepping alone, with gmin stepping and the
+# transient fallback switched off by 'optran 1 0 1 0 0 0'. It finds the start in
+# 300 to 800 iterations where it converges (tt and most fast_hot decks, 7 to 12 s
+# against 20 to 30 s of gmin stepping) and lands on the same operating point
+# within 0.6 mV, but it fails on every ss, 1.08 V deck tried, after up to 1600
+# iterations. After its first failure in a run the starts go straight to gmin
+# stepping (doc/notes/signoff-time.md).
+START_ATTEMPTS = (("optran 1 0 1 0 0 0", ""), ("", "noopiter"), ("", ""))
 START_TOLERANCES = "reltol=1e-3 abstol=1e-12 vntol=1e-5"
 MEASURED_OPTIONS = ("", "noopiter")
 BLEED = "Rstart tbus vss 1g noisy=0"
 NODE_LINE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 _starts = {}
+_source_stepping = True
 
 
 def bled_top():
@@ -169,10 +178,13 @@ def start_point(code, sel, temp=None):
     tag = f"start_c{key[0]}_s{key[1]}_t{key[2]:g}"
     dump = folder / f"{tag}.txt"
     errors = []
-    for number, options in enumerate(START_OPTIONS):
+    global _source_stepping
+    for number, (command, options) in enumerate(START_ATTEMPTS):
+        if number == 0 and not _source_stepping:
+            continue
         dump.unlink(missing_ok=True)
-        text = deck(tag, {"code": key[0], "sel": key[1]}, f"op\nset width=400\nprint all > {dump}", key[2],
-                    "Vsig src cm dc 0", options=f"{options} {START_TOLERANCES}".strip())
+        text = deck(tag, {"code": key[0], "sel": key[1]}, f"{command}\nop\nset width=400\nprint all > {dump}".strip(),
+                    key[2], "Vsig src cm dc 0", options=f"{options} {START_TOLERANCES}".strip())
         top = f".include {ROOT}/cells/hoonel.spice\n"
         if top not in text:
             raise BenchError(f"starting deck {tag} has no '{top.strip()}' line to swap for the bled copy")
@@ -184,6 +196,8 @@ def start_point(code, sel, temp=None):
             _starts[key] = path
             return path
         errors.append(error)
+        if number == 0:
+            _source_stepping = False
     raise BenchError(f"no operating point start at code {key[0]}, sel60 {key[1]}, {key[2]:g} C: " + " | ".join(errors))
 
 

@@ -40,6 +40,33 @@ The bias chain and the OTA of the current core grew the whole circuit to about 2
 
 A starting operating point takes about 2000 iterations of dynamic gmin stepping, 30 to 40 s, whatever its nodesets, because that method starts from zero on every node (doc/notes/sample-start-operating-point.md). The measured deck that follows it converges in 5 to 6 iterations, about 5 s, most of it spent expanding the netlist. A trim search visits three to five codes, each with its own start, so a trim or psrr run on a sample costs 3 to 4 minutes and a func run at a corner 15 minutes, two thirds of it in the 160 ms transient (scratch `signoff sim` runs, eight at a time on the machine).
 
-## 6. Open
+## 6. Starting points from a neighbouring code
+
+Scratch decks on the r14 run folder of tt mismatch sample 1 (the trim pins driven from alterable sources, one ngspice process each, `rusage all`) tried to reach code 14 from the converged solution of code 15 instead of starting over.
+
+| method, code 15 to code 14 | result |
+|---|---|
+| `alter` of the trim pin, then `op` (measured circuit) | Newton ran into NaN, every fallback failed |
+| the same on the bled starting circuit | dynamic gmin stepping from zero, 2578 iterations, 30.7 s |
+| `dc` sweep of the bit pin from 1.2 V in 0.1 V steps (bled) | 'timestep too small' at node iref at 0.9 V, 38874 iterations |
+| spice3 gmin stepping over 6 decades from the code 15 solution | failed after 309 iterations |
+
+A change of one trim bit moves the currents of the chain enough that Newton without limiting leaves the sub-nA solution, so no start is shared between codes.
+
+## 7. Source stepping first
+
+The same starting deck (code 15, bled) took 2337 iterations of dynamic gmin stepping. itl2 = 20 took 1729, gminfactor 3 and 100 took 2030 and 2141, rshunt 1e12 and 1e11 took 2264 and 1765, and source stepping alone (`gminsteps=0`) took 493 iterations (5.4 s against 23.1 s of analysis).
+
+Forty of r14's starting decks were then run with source stepping first and gmin stepping and the transient fallback switched off (`optran 1 0 1 0 0 0`). Source stepping converged on 25 of them, the tt corner, eight of ten mismatch samples, fast_hot at other codes than 15 and the views deck, in 300 to 800 iterations (7 to 12 s on a loaded machine), and every one of those landed within 0.6 mV of r14's node voltages. It failed on every slow_cold deck after 470 to 1600 iterations (22 to 166 s) and on five others after 303 iterations (7.6 s). With the default transient fallback left on, two slow_cold decks converged to another operating point, with vcn 0.74 V away from r14's, which is why the first attempt switches it off.
+
+The starting decks therefore try source stepping first, and after its first failure in a run go straight to gmin stepping as before (benches/hoonel_bench.py). Scratch `signoff sim` runs: psrr at tt with samples 1 and 2 took 6.0 CPU-minutes for the three runs (r13: about 3.7 minutes a run) and gave the same figures as r14 at tt (64.41 and 64.44 dB); trim at slow_cold took 6.0 minutes, 55 s of it in the failed first attempt, and gave r14's trim code 26 and f0 errors of 0.952 and 0.922 %.
+
+## 8. Transient step control
+
+A 20 ms copy of the func deck at tt (r14, from its operating point) took 2483 accepted time points and 7406 iterations. chgtol 1e-13 took 2263 and 6651, trap integration 2235 and 6420, and trtol 14 2295 and 6715, so none of them saves more than a tenth, and they were not adopted. Averaging the supply current over 10 to 20 ms instead of 10 to 30 ms read 0.285 uW instead of r14's 0.290 uW at tt, so the current still moves over that span and the power record keeps its 30 ms.
+
+Most of a func period's 109 time points fall on the sampler's four edges. The func deck now lets the sampler track out through its closed switch until 50 ms and starts the holds and resets there, ten periods before the window opens.
+
+## 9. Open
 
 Sign-off run r13 (the `.ci/run` of commit cf4a2e3) took 42 minutes on 8 cores and 230 CPU-minutes; its start-up runs took 22 to 23 minutes and its func runs 16 to 18 minutes each (README.md). Halving the device count of the mirror stacks would cut the deck time by about 40 %, but no 12-device stack keeps both the noise rows and the notch frequency at fast_hot: wide devices keep the gate area for flicker but lower the diode voltage, so the OTA's transconductance falls from 27 to 70 C at ff, and narrow ones keep the diode but raise the noise over 50 uVrms (doc/notes/nstack-device-count.md). The stacks stay at 24 devices. When a starting operating point fails its first attempt, the fallbacks of ngspice (true gmin stepping, source stepping and the transient operating point) take about 8 minutes before the second attempt starts; this happened once in the 25 crossing runs (doc/crossings.rst).
