@@ -16,8 +16,8 @@ Vsig src cm dc 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(samp)
+save v(samp) v(xdut.en_n2)
 tran 20u 210m 0 20u
-wrdata startup.dat v(samp)
+wrdata startup.dat v(samp) v(xdut.en_n2)
 .endc
 .end

@@ -9,11 +9,19 @@ import hoonel_bench as bench
 from hoonel_tester import end_of_track_samples, read_wrdata, settle_time
 
 
+# power-on reset released 20 us after the 100 us ramp, 10 ns edge
+RESET_RELEASE = 120e-6
+
+
 def body():
-    time, vectors = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "startup.dat", ["v(samp)"])
+    time, vectors = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "startup.dat", ["v(samp)", "v(xdut.en_n2)"])
     ts, vs = end_of_track_samples(time, vectors["v(samp)"])
     bench.printed("settle_ms", 1e3 * settle_time(ts, vs, tol=2e-3))
     bench.printed("final_v", vs[-1])
+
+    # A controller that leaves reset in no view lets out drift to a level of
+    # its own, which still settles
+    bench.printed("en_n2_min_v", vectors["v(xdut.en_n2)"][time > RESET_RELEASE + 30e-6].min())
 
 
 bench.main(body)
