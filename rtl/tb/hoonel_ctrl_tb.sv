@@ -129,7 +129,9 @@ module hoonel_ctrl_tb;
         previous = now;
     end
 
-    always @(negedge rst_n) reset_seen = 1;
+    // Armed one time unit after reset falls, once the enables have left X in
+    // whatever order the simulator settles the reset's delta cycles
+    always @(negedge rst_n) #1 reset_seen = 1;
 
     initial begin
         // Power-up reset with the strobe unknown, then strobe edges held off by reset
