@@ -3,6 +3,7 @@
 # ==============================================================================
 
 from .errors import MeasurementError
+from .model import BLOCK_RUNS, ModelParameters, fit_blocks, sndr_db
 from .noise import band_noise_vrms, folded_noise_vrms
 from .sweep import (Sweep, bandpass_peak_hz, gain_at, gain_db, lowpass_pole_hz, notch_depth_db,
                     notch_fit, notch_frequency_hz, passband_dev_db, resonance_hz)
