@@ -30,8 +30,12 @@ help:
 	@echo "make          controller netlist and drawn core (build/)"
 	@echo "make test     builds, runs the layout rule check and the tester tests"
 	@echo "make run      whole-circuit transient with tone and interferer at tt"
+	@echo "make flow     controller through the stock OpenROAD flow (build/flow)"
 	@echo "make signoff  every configuration in signoff/"
 	@echo "make crossings  each block's shortest bench at the crossing corners (outside CI)"
+	@echo "make model-long  model linearity and 32 s spectrum at tt (outside CI, doc/model.rst)"
+	@echo "make plots    datasheet plots in doc/plots from a sign-off run (PLOTS_RUN, PLOTS_NAME)"
+	@echo "make results  results tables of the datasheet and README from that run"
 	@echo "make clean    removes build/"
 
 # crossing corners, outside CI; their results are recorded in doc/crossings.rst
