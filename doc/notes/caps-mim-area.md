@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-`signoff run signoff/hoonel_caps.toml` on the drawn array fails DRC on one rule of the kit's KLayout deck, MIM.gR. The rule caps the total MIM area of a chip at 174800 um2, and the drawn hoonel_caps holds 284724 um2. Every other rule of the deck passes, LVS matches, and the C2/C1 row passes at 0.030 % (fast_hot, extracted).
+`signoff run signoff/hoonel_caps.toml` on the drawn array fails DRC on one rule of the kit's KLayout deck, MIM.gR. The rule caps the total MIM area of a chip at 174800 um2, and the drawn hoonel_caps holds 284997.5 um2 as the rule counts it in run r14 (284724 um2 in this note's earlier sum of the drawn units). Every other rule of the deck passes, LVS matches, and the C2/C1 row passes at 0.030 % (fast_hot, extracted).
 
 ## 2. Cause
 
