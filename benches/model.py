@@ -167,26 +167,27 @@ def fitted(code, temp):
 
 def body():
     temp = float(bench.environment()["temp"])
-
-    # the transistors' notch is the trim search's notch_frequency_hz fit of the
-    # whole-circuit AC sweep at out of the chosen code
-    print("source: transistors, trim search at 27 C, whole circuit AC at out")
     trim = bench.trim_at_27c(sel=0)
     bench.printed("trim_code", trim.code)
-    bench.printed("f0_transistors_hz", trim.f0_hz)
 
-    # The trim search's sweeps are at 27 C, so the model that is compared with
-    # them is fitted at 27 C too; the SNDR model is fitted at the corner.
-    model_27 = fitted(trim.code, 27.0)
-    f0_model = model_notch_hz(model_27)
-    print("source: real-number model in Icarus, fitted at 27 C")
+    # Transistors and model meet at the corner's own temperature. At 27 C the
+    # trim search's sweep of the chosen code is that run already.
+    if temp == 27.0:
+        f0_transistors = trim.f0_hz
+    else:
+        f0_transistors = notch_frequency_hz(bench.ac_sweep(f"corner_{temp:g}c_code{trim.code}", trim.code, 0))
+    print(f"source: transistors, whole circuit AC at out, code {trim.code}, {temp:g} C")
+    bench.printed("f0_transistors_hz", f0_transistors)
+
+    model = fitted(trim.code, temp)
+    print(f"source: real-number model in Icarus, fitted at {temp:g} C")
+    f0_model = model_notch_hz(model)
     bench.printed("f0_model_hz", f0_model)
-    bench.printed("f0_agree_pct", 100 * abs(f0_model / trim.f0_hz - 1))
+    bench.printed("f0_agree_pct", 100 * abs(f0_model / f0_transistors - 1))
 
-    model_corner = model_27 if temp == 27.0 else fitted(trim.code, temp)
     print(f"source: real-number model in Icarus, fitted at {temp:g} C, "
           f"{2e3 * AMPLITUDE:g} mVpp {TONE_HZ:g} Hz tone and {HUM_HZ:g} Hz interferer")
-    bench.printed("sndr_db", model_sndr_db(model_corner))
+    bench.printed("sndr_db", model_sndr_db(model))
 
 
 bench.main(body)

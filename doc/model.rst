@@ -89,22 +89,22 @@ KELVIN            the temperature of the fit
 
 The sampler switches are a 60 kOhm resistor in the buffer deck. A fit that cannot run raises, and so does a missing, empty or garbled run file, a transfer that crosses zero more or less than once, a linear range at the end of its search, a transconductance that leads, a buffer gain outside 0.9 to 1.1 and a capacitance matrix that is not symmetric and positive.
 
-The fitted values at the three corners are listed below (model bench runs of section 5). The columns give the corner and the temperature of the fit. The 27 C fit is the one compared with the transistors, and the fit at the corner's temperature is the one that gives SNDR.
+The fitted values at the three corners are listed below (model bench runs of section 5). Each corner is fitted once, at its own temperature, and that fit gives both figures.
 
-======================== ========= ========= ========= ========= =========
-figure                   tt        slow_cold slow_cold fast_hot  fast_hot
-                         27 C      27 C      0 C       27 C      70 C
-======================== ========= ========= ========= ========= =========
-trimmed code             16        26        26        8         8
-gm (nS)                  31.28     34.50     34.73     28.35     28.28
-linear range Vl (mV)     95.15     94.38     84.03     94.06     105.21
-go (pS)                  1.42      3.18      4.53      1.95      5.15
-tau (us)                 13.07     11.01     11.04     14.73     14.04
-C1 (pF)                  198.14    217.86    217.84    178.43    178.46
-C2 (pF)                  197.90    217.62    217.59    178.19    178.22
-Cff (pF)                 1.555     1.709     1.709     1.400     1.401
-output pole (Hz)         2584      2133      2143      3195      3166
-======================== ========= ========= ========= ========= =========
+======================== ========= ========= =========
+figure                   tt        slow_cold fast_hot
+                         27 C      0 C       70 C
+======================== ========= ========= =========
+trimmed code             16        26        8
+gm (nS)                  31.28     34.73     28.28
+linear range Vl (mV)     95.15     84.03     105.21
+go (pS)                  1.42      4.53      5.15
+tau (us)                 13.07     11.04     14.04
+C1 (pF)                  198.14    217.84    178.46
+C2 (pF)                  197.90    217.59    178.22
+Cff (pF)                 1.555     1.709     1.401
+output pole (Hz)         2584      2143      3166
+======================== ========= ========= =========
 
 At tt the inputs load their nodes with 0.131 pF and 5.2 pS each, and an output with 14.7 fF and 1.42 pS. The inputs' gate conductance therefore loads n1 and n2 more than the outputs do. The input-referred OTA noise is 2.28 uV/sqrt(Hz) white with a flicker term of 1.15e-10 V2, which alone is 10.7 uV/sqrt(Hz) at 1 Hz. The buffer's is 0.25 uV/sqrt(Hz) white with 1.0e-11 V2.
 
@@ -113,29 +113,29 @@ At tt the inputs load their nodes with 0.131 pF and 5.2 pS each, and an output w
 
 The bench model of signoff/hoonel.toml runs benches/model.py once a corner. It takes these steps.
 
-1. The trim search at 27 C on the corner's process and supply (hoonel_bench.trim_at_27c), whose notch fit of the chosen code's whole-circuit AC sweep at out gives the transistors' notch frequency.
-2. The block decks at 27 C and at that code, the fit, and the model's own notch: a 1 mV Gaussian pulse of 2 ms at 0.35 s, 2000 sampler values from 0.3 s, and the notch_frequency_hz fit of DFT(sample) over DFT(vin) between 2 and 200 Hz. f0_agree_pct is the model's notch against the transistors' in percent.
-3. The block decks at the corner's temperature (the 27 C fit serves at tt), and a run with a 20 mVpp 10 Hz tone and a 20 mVpp 50 Hz interferer with every noise source on (seed 1). sndr_db is the tone power over every other bin from 0.5 to 250 Hz of the 2000 sampler values after 0.5 s, with the 50 Hz bin and DC excluded. The record is coherent, so the window is rectangular.
+1. The trim search at 27 C on the corner's process and supply (hoonel_bench.trim_at_27c), then the whole-circuit AC sweep at out of the chosen code at the corner's temperature, whose notch fit gives the transistors' notch frequency. At tt the trim search's sweep of that code is the same run.
+2. The block decks at the corner's temperature and at that code, the fit, and the model's own notch: a 1 mV Gaussian pulse of 2 ms at 0.35 s, 2000 sampler values from 0.3 s, and the notch_frequency_hz fit of DFT(sample) over DFT(vin) between 2 and 200 Hz. f0_agree_pct is the model's notch against the transistors' in percent.
+3. A run of the same model with a 20 mVpp 10 Hz tone and a 20 mVpp 50 Hz interferer with every noise source on (seed 1). sndr_db is the tone power over every other bin from 0.5 to 250 Hz of the 2000 sampler values after 0.5 s, with the 50 Hz bin and DC excluded. The record is coherent, so the window is rectangular.
 
 The bench output says before each group of figures whether it comes from the transistors, from the block runs or from the model.
 
 5. Results
 ----------
 
-The figures of the model bench at each corner are listed below. They come from `make all && signoff sim signoff/hoonel.toml model --corner CORNER --samples 0 -j 1 --out /tmp/model_CORNER` on the working tree of commit 8d6c7b0 with the model files and the uncommitted starting-deck changes of benches/hoonel_bench.py, 2026-12-25, with hoonel_ota and hoonel_caps extracted (capacitance only) and the other blocks schematic. sndr_db and f0_model_hz come from the model, and f0_transistors_hz from the transistors.
+The figures of the model bench at each corner are listed below. They come from `signoff sim signoff/hoonel.toml model --corner CORNER --samples 0 -j 1` on the working tree of commit 5b39eb7 with the corner comparison of section 4 (tt on the tree before that change, where the procedure at 27 C is the same), 2026-12-25, with hoonel_ota and hoonel_caps extracted (capacitance only) and the other blocks schematic. sndr_db and f0_model_hz come from the model, and f0_transistors_hz from the transistors. The slow_cold and fast_hot runs shared the machine with a whole sign-off, so their times are wall times on a loaded machine with the CPU time beside them.
 
-===================== ========= ========= ========= ==========
-figure                tt        slow_cold fast_hot  limit
-===================== ========= ========= ========= ==========
-trim_code             16        26        8
-f0_transistors_hz     49.970    50.138    50.262
-f0_model_hz           50.049    50.198    50.369
-f0_agree_pct          0.159     0.120     0.213     <= 2
-sndr_db               42.40     42.72     41.59     >= 32
-run time              1 min 56  3 min 52  2 min 44  5 min
-===================== ========= ========= ========= ==========
+===================== ========= =============== =============== ==========
+figure                tt        slow_cold       fast_hot        limit
+===================== ========= =============== =============== ==========
+trim_code             16        26              8
+f0_transistors_hz     49.970    50.476          50.119
+f0_model_hz           50.049    50.535          50.224
+f0_agree_pct          0.159     0.117           0.210           <= 2
+sndr_db               42.40     42.72           41.59           >= 32
+run time              1 min 56  5 min 22 (4:22) 3 min 55 (3:00) 5 min
+===================== ========= =============== =============== ==========
 
-Both rows are met at every corner. The trim search takes most of each run (75, 175 and 113 s). The block decks, fits and model runs take 36 s at tt and 53 and 48 s at the other corners, where they run at two temperatures.
+Both rows are met at every corner. The trim search takes most of each run. At slow_cold its first starting deck spends about 55 s in source stepping before gmin stepping finds the start (doc/notes/signoff-time.md), which is why that corner is the slowest.
 
 6. Long records
 ---------------
