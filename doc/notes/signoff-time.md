@@ -65,8 +65,10 @@ The starting decks therefore try source stepping first, and after its first fail
 
 A 20 ms copy of the func deck at tt (r14, from its operating point) took 2483 accepted time points and 7406 iterations. chgtol 1e-13 took 2263 and 6651, trap integration 2235 and 6420, and trtol 14 2295 and 6715, so none of them saves more than a tenth, and they were not adopted. Averaging the supply current over 10 to 20 ms instead of 10 to 30 ms read 0.285 uW instead of r14's 0.290 uW at tt, so the current still moves over that span and the power record keeps its 30 ms.
 
-Most of a func period's 109 time points fall on the sampler's four edges. The func deck now lets the sampler track out through its closed switch until 50 ms and starts the holds and resets there, ten periods before the window opens.
+Most of a func period's 109 time points fall on the sampler's four edges. The func deck now lets the sampler track out through its closed switch until 50 ms and starts the holds and resets there, ten periods before the window opens, and runs at reltol 1e-3, which moved no end-of-track sample of the 20 ms record by more than 1 uV from reltol 3e-4. At tt the 160 ms record then took 12949 time points instead of 17465 and read hum_rejection_db = 29.206 against r14's 29.209 (scratch `signoff sim`, sampler change alone). With both changes the scratch func runs read 29.205, 48.770 and 36.509 dB at tt, slow_cold and fast_hot (r14: 29.209, 48.737 and 36.520) in 472 to 610 s each.
+
+reltol 1e-3 in the start-up deck put the controller in no view at fast_hot, which the settling row alone did not show (doc/notes/startup-reset-view.md), so the start-up deck keeps reltol 3e-4.
 
 ## 9. Open
 
-Sign-off run r13 (the `.ci/run` of commit cf4a2e3) took 42 minutes on 8 cores and 230 CPU-minutes; its start-up runs took 22 to 23 minutes and its func runs 16 to 18 minutes each (README.md). Halving the device count of the mirror stacks would cut the deck time by about 40 %, but no 12-device stack keeps both the noise rows and the notch frequency at fast_hot: wide devices keep the gate area for flicker but lower the diode voltage, so the OTA's transconductance falls from 27 to 70 C at ff, and narrow ones keep the diode but raise the noise over 50 uVrms (doc/notes/nstack-device-count.md). The stacks stay at 24 devices. When a starting operating point fails its first attempt, the fallbacks of ngspice (true gmin stepping, source stepping and the transient operating point) take about 8 minutes before the second attempt starts; this happened once in the 25 crossing runs (doc/crossings.rst).
+Sign-off run r15 (the `.ci/run` of commit 25a1a84, with the real-number model, the flow bench and two more faults) took 33 minutes on 8 cores and 189 CPU-minutes, against r13's 42 minutes and 230 CPU-minutes without them (README.md). Its func runs took 448 to 589 s (r13: 986 to 1105 s), its trim and psrr runs on the samples 80 to 165 s (r13: 200 to 360 s), and its start-up runs 1040 to 1137 s, still over 15 minutes each. The budget of 2 CPU-hours is not met. The start-up record is set by the circuit itself, whose integrators slew on about 1 nA into 197 pF for up to 157 ms at slow_cold, and a faster start would need a change of the architecture (for example switches that precharge n1 and n2 to vcm during the power-on reset), which was not made. The device count is the other lever (section 5 and doc/notes/nstack-device-count.md). On slow_cold decks the failed source-stepping attempt costs 20 to 160 s once a run (ota_op and views at slow_cold took 210 and 377 s against 15 and 174 s at tt).
