@@ -120,6 +120,20 @@ def _local_model(freq, response, window):
     return model
 
 
+def golden_section(cost, low, high, iterations):
+    """Bracket of a minimum of cost between low and high after golden-section steps."""
+    ratio = (np.sqrt(5) - 1) / 2
+    first, second = high - ratio * (high - low), low + ratio * (high - low)
+    for _ in range(iterations):
+        if cost(first) < cost(second):
+            high, second = second, first
+            first = high - ratio * (high - low)
+        else:
+            low, first = first, second
+            second = low + ratio * (high - low)
+    return low, high
+
+
 def _extremum(model, low, high, largest):
     """Frequency of the smallest (or largest) |model| between low and high."""
     sign = -1.0 if largest else 1.0
@@ -134,16 +148,7 @@ def _extremum(model, low, high, largest):
             f"fitted extremum runs to the edge of the fit window ({low:g} to {high:g} Hz)")
 
     # golden section on the bracketing cells
-    a, b = grid[best - 1], grid[best + 1]
-    ratio = (np.sqrt(5) - 1) / 2
-    c, d = b - ratio * (b - a), a + ratio * (b - a)
-    for _ in range(80):
-        if cost(c) < cost(d):
-            b, d = d, c
-            c = b - ratio * (b - a)
-        else:
-            a, c = c, d
-            d = a + ratio * (b - a)
+    a, b = golden_section(cost, grid[best - 1], grid[best + 1], 80)
     freq_hz = 0.5 * (a + b)
     return float(freq_hz), float(np.abs(model(freq_hz)))
 

@@ -9,6 +9,7 @@ import numpy as np
 
 from ..checks import ascending, finite_array, finite_number, paired
 from ..errors import MeasurementError
+from ..sweep import golden_section
 from ..wrdata import read_wrdata
 
 TRANSFER_POINTS     = 21
@@ -154,16 +155,7 @@ def fit_transfer(vd, current):
         span = math.exp(log_range)
         return float(np.sum((gm * span * np.tanh((vd - offset) / span) - current) ** 2))
 
-    low, high = (math.log(limit) for limit in RANGE_LIMITS)
-    ratio = (math.sqrt(5) - 1) / 2
-    first, second = high - ratio * (high - low), low + ratio * (high - low)
-    for _ in range(100):
-        if cost(first) < cost(second):
-            high, second = second, first
-            first = high - ratio * (high - low)
-        else:
-            low, first = first, second
-            second = low + ratio * (high - low)
+    low, high = golden_section(cost, *(math.log(limit) for limit in RANGE_LIMITS), 100)
     linear_range = math.exp(0.5 * (low + high))
     if not RANGE_LIMITS[0] * 1.01 < linear_range < RANGE_LIMITS[1] * 0.99:
         raise MeasurementError(f"linear range {linear_range * 1e3:g} mV runs to the edge of its search")
