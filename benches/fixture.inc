@@ -121,7 +121,12 @@ Vdd    vdd  0    {vdd}
 * each is scaled by rampn, the supply's fraction of its final value, so at t = 0
 * every node of the circuit sits at 0 V. With ramp=0, rampn is 1 and carries no
 * small signal from vdd.
-Bramp  rampn 0    V = 1 - {ramp} + {ramp} * min(1, max(0, v(vdd) / {vdd}))
+* Vscale is an independent source, so ngspice's source stepping scales the
+* pins and iref with the supply. Without it the B sources held iref and the
+* trim pins at full value while vdd stepped up from zero, and source stepping
+* stalled at tt.
+Vscale scale 0    1
+Bramp  rampn 0    V = v(scale) * (1 - {ramp} + {ramp} * min(1, max(0, v(vdd) / {vdd})))
 Vcm    cm   cmr  {0.45*(1-ramp)}
 Bcm    cmr  0    V = {0.45*ramp} * v(rampn)
 Biref  vdd  iref I = {10n*(temper+273.15)/300.15} * v(rampn)

@@ -23,10 +23,6 @@ SAMPLE_FROM = 0.05
 # fewer time points. A looser trtol (14) saved another tenth but stopped the
 # start-up deck at the reset edge.
 OPTIONS = ".option reltol=1e-3"
-# The reset release at 20 us (10 ns edge) stopped the slow_cold deck with
-# 'timestep too small' at node rst_n; steps of 2 ns across it get through
-# (doc/notes/func-reset-edge.md).
-RESET_AT = 20e-6
 
 
 def body():
@@ -37,7 +33,7 @@ def body():
     data.unlink(missing_ok=True)
     stimulus = (f"Vsig src mid dc 0 SIN(0 {AMPLITUDE} {TONE_HZ})\n"
                 f"Vhum mid cm dc 0 SIN(0 {AMPLITUDE} {HUM_HZ})\n{OPTIONS}\n"
-                f"{bench.step_guard([RESET_AT - 50e-9], span=150e-9, step=2e-9)}")
+                f"{bench.reset_guard()}")
 
     # from the operating point, sampler tracking until SAMPLE_FROM, reset released at 20 us
     control = f"save v(samp) v(xdut.en_n2) v(xdut.en_vin)\ntran 20u {STOP} 0 50u\nwrdata {data} v(samp) v(xdut.en_n2) v(xdut.en_vin)"

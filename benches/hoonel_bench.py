@@ -16,6 +16,8 @@ from hoonel_tester import MeasurementError, Sweep, read_wrdata  # noqa: E402
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                    r"no such vector|unable to open|undefined parameter|could not find|failed!", re.I | re.M)
 TARGET_HZ = {0: 50.0, 1: 60.0}
+# fixture.inc releases rst_n 20 us into a deck without a supply ramp
+RESET_RELEASE = 20e-6
 NOMINAL_CODE = 15
 AC_SWEEP = "dec 100 0.5 300"
 
@@ -126,16 +128,24 @@ def attempt(name, text):
 # (scratch starting decks, doc/notes/sample-start-operating-point.md).
 #
 # The first attempt is source stepping alone, with gmin stepping and the
-# transient fallback switched off by 'optran 1 0 1 0 0 0'. It finds the start in
-# 300 to 800 iterations where it converges (tt and most fast_hot decks, 7 to 12 s
-# against 20 to 30 s of gmin stepping) and lands on the same operating point
-# within 0.6 mV, but it fails on every ss, 1.08 V deck tried, after up to 1600
-# iterations. After its first failure in a run the starts go straight to gmin
-# stepping (doc/notes/signoff-time.md).
-START_ATTEMPTS = (("optran 1 0 1 0 0 0", ""), ("", "noopiter"), ("", ""))
+# transient fallback switched off by 'optran 1 0 1 0 0 0', on the KLU solver. It
+# finds the start in 80 to 400 iterations at tt and fast_hot (4 to 5 s, most of
+# it the netlist expansion) and lands within 12 uV of the gmin-stepped start.
+# At ss, 1.08 V, 0 C it stalls with the supply a few mV above zero: there the
+# default solver spent 300 to 400 s refactoring before it gave up, KLU fails in
+# 5 to 9 s. After its first failure in a run the starts go straight to gmin
+# stepping on the default solver (doc/notes/signoff-time.md).
+START_ATTEMPTS = (("optran 1 0 1 0 0 0", "klu"), ("", "noopiter"), ("", ""))
 START_TOLERANCES = "reltol=1e-3 abstol=1e-12 vntol=1e-5"
 MEASURED_OPTIONS = ("", "noopiter")
 BLEED = "Rstart tbus vss 1g noisy=0"
+# The settle timer's node t reaches a rail only through the timer devices in
+# triode, so during gmin or source stepping it wandered, flipped the hold
+# switches part way and lost the start: slow_cold at code 0 failed every
+# attempt, and 1 MOhm to vdd still left code 25 in gmin stepping for minutes.
+# The starting deck ties t to vdd, where the timer holds it at the operating
+# point anyway; the measured deck has no tie.
+TIMER_TIE = "Vtimer xdut.xsettle.t vdd 0"
 NODE_LINE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 _starts = {}
 _source_stepping = True
@@ -184,7 +194,7 @@ def start_point(code, sel, temp=None):
             continue
         dump.unlink(missing_ok=True)
         text = deck(tag, {"code": key[0], "sel": key[1]}, f"{command}\nop\nset width=400\nprint all > {dump}".strip(),
-                    key[2], "Vsig src cm dc 0", options=f"{options} {START_TOLERANCES}".strip())
+                    key[2], f"Vsig src cm dc 0\n{TIMER_TIE}", options=f"{options} {START_TOLERANCES}".strip())
         top = f".include {ROOT}/cells/hoonel.spice\n"
         if top not in text:
             raise BenchError(f"starting deck {tag} has no '{top.strip()}' line to swap for the bled copy")
@@ -221,7 +231,7 @@ def ac_sweep(name, code, sel, node="out", temp=None, sweep=AC_SWEEP, source="ac 
     return Sweep.from_wrdata(data, f"v({node})")
 
 
-def step_guard(starts, span, step):
+def step_guard(starts, span, step, name="guard"):
     """Unconnected PWL source with a corner every step over span after each start.
 
     Its corners are breakpoints, so ngspice cannot step across a fast edge of the
@@ -231,7 +241,13 @@ def step_guard(starts, span, step):
     corners = [0.0] + sorted(start + step * number for start in starts for number in range(count + 1))
     points = [f"{time:.9g} {1e-3 * (number % 2):g}" for number, time in enumerate(corners)]
     lines = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
-    return "Vguard guard 0 PWL(\n+ " + "\n+ ".join(lines) + ")"
+    return f"V{name} {name} 0 PWL(\n+ " + "\n+ ".join(lines) + ")"
+
+
+def reset_guard():
+    """2 ns steps across the fixture's reset release, where 'timestep too small'
+    stopped the func and views decks at slow_cold (doc/notes/func-reset-edge.md)."""
+    return step_guard([RESET_RELEASE - 50e-9], span=150e-9, step=2e-9, name="resetguard")
 
 
 def extra_params(extra):

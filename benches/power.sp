@@ -3,8 +3,9 @@
 .include ../cells/hoonel.spice
 .include fixture.inc
 * The record starts from the all-off state of a supply ramp, which needs no
-* operating point search, and the power is read once the chain and the loop
-* carry their class-A currents. From the fixture's nodesets the circuit with
+* operating point search, and the power is read over ten sampler periods once
+* the settle hold has ended and the chain and the loop carry their class-A
+* currents. From the fixture's nodesets the circuit with
 * ten times the buffer current lost its operating point, so a buffer fault
 * would have been caught without a power figure. trtol 1 carries that circuit
 * through the reset edge at 120 us, where trtol 7 stopped.
@@ -13,8 +14,8 @@
 Vsig src cm dc 0
 
 .save i(vdd)
-.tran 20u 30m 0 50u
-.meas tran idd_avg avg i(vdd) from=10m to=30m
+.tran 20u 15m 0 50u
+.meas tran idd_avg avg i(vdd) from=5m to=15m
 .meas tran idle_na param='-idd_avg*1e9'
 .meas tran power_uw param='-idd_avg*vdd*1e6'
 .end

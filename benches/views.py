@@ -51,6 +51,7 @@ def body():
     elements = "\n".join([f"Vsig src cm dc 0 PWL(0 0 {STEP_AT:g} 0 {STEP_AT + STEP_RISE:g} {STEP:g} {STOP:g} {ramp_end:g})",
                           bench.step_guard(np.concatenate([EDGES, EDGES + STROBE_EDGE + STROBE_HIGH]),
                                            STROBE_EDGE, GUARD_STEP),
+                          bench.reset_guard(),
                           ".option trtol=1"])
     names = " ".join(VECTORS.values())
     control = f"save {names}\ntran 20u {STOP:g} 0 50u\nwrdata {data} {names}"

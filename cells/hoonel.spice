@@ -10,6 +10,9 @@ Xbias  iref trim4 trim3 trim2 trim1 trim0 sel60 vbp vcp vcn ibuf irep vdd vss ho
 * notch loop and band-pass tap
 Xbq    vin vcm n1 n2 nbp vbp vcp vcn vdd vss hoonel_biquad
 
+* integrator hold at power-up
+Xsettle vbp n1 n2 vin vcm vdd vss hoonel_settle
+
 * test mode
 Xctrl  rst_n strobe en_n2 en_vin en_nbp en_irep vdd vss hoonel_ctrl
 Xmux   n2 vin nbp irep tbus atb en_n2 en_vin en_nbp en_irep vdd vss hoonel_tgmux

@@ -14,7 +14,7 @@ The loop holds two integrators. C1 (197 pF) is grounded at n1, and C2 (197 pF) f
 
     H(s) = (s^2 C1 C2 + g1 g2) / (s^2 C1 C2 + s gQ C1 + g1 g2),   w0 = g/C,   Q = 2
 
-Every gm cell is the same unit OTA (hoonel_ota), a PMOS-input recycling folded cascode with 1:3 NMOS mirrors. All of its devices run in weak inversion, so the transconductance tracks the PTAT reference current. A band-pass tap of two more units drives nbp = vin - n2, whose peak lies at the pole frequency. Cff (1.54 pF from vin to n1, set on the extracted core) cancels the excess phase of the loop OTAs. A two-stage Miller follower with an rppd and cap_cmim low-pass (1.0 MOhm, 60.5 pF) drives the ADC sampler, and a transmission-gate multiplexer puts n2, vin or nbp on the buffer input.
+Every gm cell is the same unit OTA (hoonel_ota), a PMOS-input recycling folded cascode with 1:3 NMOS mirrors. All of its devices run in weak inversion, so the transconductance tracks the PTAT reference current. A band-pass tap of two more units drives nbp = vin - n2, whose peak lies at the pole frequency. Cff (1.54 pF from vin to n1, set on the extracted core) cancels the excess phase of the loop OTAs. A two-stage Miller follower with an rppd and cap_cmim low-pass (1.0 MOhm, 60.5 pF) drives the ADC sampler, and a transmission-gate multiplexer puts n2, vin or nbp on the buffer input. A settle cell holds n1 at vcm and n2 at vin from power-up until the bias chain has run a timer out, so the loop starts at its operating point instead of slewing from the all-off state (section 4.1).
 
 2. Ports
 --------
@@ -59,14 +59,16 @@ hoonel_caps    C1 and C2 of 24 cap_cmim units of 74 x 74 um in one
 hoonel_biquad  five loop units, two tap units and the capacitors
 hoonel_buffer  PMOS-input Miller follower, 140 nA, with the rppd/cap_cmim low-pass
 hoonel_tgmux   four transmission gates with local inverters
+hoonel_settle  integrator hold at power-up: a timer of two tail units into 1 pF,
+               two NMOS switches (n1 to vcm through 200 kOhm, n2 to vin)
 hoonel_ctrl    test-mode controller, 18 cells of sg13g2_stdcell
 hoonel         top level
 ============== ===================================================================
 
 The lv NMOS of this PDK has a very low threshold at long channel length: a 0.9u/0.26u diode at 0.3 nA sits at 7 mV at ff 70 C, a 0.9u/0.13u one at 32 mV. The recycling mirrors and the cascodes of the OTA are therefore stacks of minimum-length devices, so each stays saturated at ff 70 C. The mirrors of the bias chain are single long devices at W/L near 1/100 instead, which keeps their diodes saturated at ff 70 C and gives them 100 to 250 um2 of gate for matching (doc/bias_chain.rst). The replica in hoonel_bias holds the folding nodes at the mirror diode voltage (own rows ota_fold_x and ota_fold_y), so the 1:3 ratio does not depend on saturation.
 
-4. Trim and test mode
----------------------
+4. Trim, test mode and start-up
+-------------------------------
 
 Every unit tail current is I_u = k Iref (88 + code)/103, with a 6/5 step of the tail diode for 60 Hz. Code 15 is nominal and gives the untrimmed error. At tt the code spans 0.854 to 1.156 of the nominal notch frequency (rows trim_span_low and trim_span_high, section 5). One code serves both settings. It is found at 50 Hz at 27 C by the trim search in tester/hoonel_tester, which fits the notch of each AC sweep and picks the nearest code. The notch at out is the only production trim measurement. The band-pass view is for diagnosis, because its peak lies 0.14 to 0.22 % below the notch (trim bench of run r15, every corner and sample, both settings).
 
@@ -82,6 +84,23 @@ REPLICA   n2                        irep (to vss otherwise)
 ========= ========================= ====================
 
 The tester holds atb at 0.6 V in the REPLICA view, where the gate current of the closed transmission gate is about 3 % of irep. At 0.1 V it would be half of irep.
+
+4.1 Start-up
+~~~~~~~~~~~~
+
+At power-up the timer node of hoonel_settle starts at vss, so the hold switches close as the supply ramps. n1 is held at vcm through 200 kOhm and n2 at vin, which also empties C2. The timer is charged by half a unit tail current from vbp, so it runs only once the reference current and the bias chain are up, and the hold ends when it crosses an inverter threshold. The loop then starts within a fraction of a mV of its operating point, and out settles within a few sampler periods. The hold does not depend on rst_n, so a reset of the test mode never disturbs the filter. The sequence is listed below (startup bench of run r18, supply ramp of 100 us with iref, vcm and the pins ramping with it).
+
+=====================================  =========================================================
+event                                  time
+=====================================  =========================================================
+supply, iref and vcm ramp              0 to 100 us
+hold switches closed                   during the ramp, as settle follows vdd
+rst_n released (tester)                any time; it does not affect the hold
+hold released                          HOLDTT ms at tt, HOLDSS ms at slow_cold, HOLDFF ms at fast_hot
+out within 2 mV (end-of-track)         SETTLETT ms at tt, SETTLESS ms at slow_cold, SETTLEFF ms at fast_hot
+=====================================  =========================================================
+
+The hold lasts 0.8 to 2.0 ms after the bias chain is up over the corners, the trim range and both settings (scratch decks of the timer alone, doc/notes/settle-hold.md). With iref absent the hold never ends and out follows vin. With iref late it ends about 1.3 ms after iref arrives. vcm must be up before the hold ends, and C1 then draws at most 2.3 uA from it. The settling time above holds with vin at vcm and no interferer. The loop's own operating point is n1 = vcm + (vin - vcm)/2 and n2 = vin, plus the OTAs' offsets, so any part of these that the hold does not set must ring down with the Q = 2 poles, about 20 ms for 10 mV at the release (linear model). Once the hold has ended, the cell draws about 0.03 nA at tt and 1.4 nA at ff 70 C.
 
 5. Results
 ----------
@@ -324,6 +343,8 @@ The recycling mirrors are stacks of 24 short devices (1.4 um2 of gate) instead o
 
 The psrr and noise benches run the trim search first and measure at the code found for their corner and seed.
 
-The ADC sampler of the fixture has switches sized for its 1 kS/s rate (about 60 kOhm), which settle the 2 pF in about 1 us; wider switches only turn the charge sharing into a 10 ns event that costs a fifth of the transient time. startup and power set reltol 3e-4 and func 1e-3; func records 160 ms with its window from 60 ms and runs the sampler's holds and resets from 50 ms, and startup records 210 ms (doc/notes/signoff-time.md).
+The ADC sampler of the fixture has switches sized for its 1 kS/s rate (about 60 kOhm), which settle the 2 pF in about 1 us; wider switches only turn the charge sharing into a 10 ns event that costs a fifth of the transient time. startup and power set reltol 3e-4 and func 1e-3; func records 160 ms with its window from 60 ms and runs the sampler's holds and resets from 50 ms, and startup records 20 ms and power 15 ms (doc/notes/signoff-time.md).
+
+The plan holds the integrators during reset and wake-up. hoonel_settle holds them from power-up until the bias chain has run its timer out and ignores rst_n, because a timer reset by rst_n needs an lv NMOS on the timer node that leaks more than the timer current at ff, because a hold after every reset release would clamp a loop that has already settled, and because the AC benches and the production trim hold rst_n low, where a hold during reset would short the filter (doc/design_review.rst, section 5).
 
 The start-up and power decks start from the all-off state of a supply ramp, in which the reference current, vcm, every pin and the sampler clocks come up with the supply, so the operating point at t = 0 needs no search. The supply source has a corner every 1 us in the ramp and every 2 us up to 1 ms, because larger steps stopped the slow_cold start-up with 'timestep too small' while the bias chain's cascode gates came up (doc/notes/startup-ramp-step.md, doc/notes/signoff-time.md).

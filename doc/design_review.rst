@@ -14,8 +14,8 @@ The plan was broken by hand calculation before design work started. The table be
 | id  | failing case                         | severity | fix                                     | covered by                                |
 +=====+======================================+==========+=========================================+===========================================+
 | R1  | Input-pair wells on vdd couple vdd   | high     | Every input-pair well (hoonel_ota,      | psrr bench at every corner and 10 seeds   |
-|     | ripple into n1 and n2 through Cgb,   |          | hoonel_buffer) is tied to the pair's    | (schematic). The extracted run waits for  |
-|     | -27.5 dB vdd-to-out at fast_hot      |          | common source                           | the drawn core                            |
+|     | ripple into n1 and n2 through Cgb,   |          | hoonel_buffer) is tied to the pair's    | on the extracted core (rows psrr_50,      |
+|     | -27.5 dB vdd-to-out at fast_hot      |          | common source                           | psrr_60 and the corner rows)              |
 +-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
 | R2  | Cff from a formula with wrong units  | medium   | Cff is set by the depth at tt. The unit | trim bench depth_50/60. The unit-OTA      |
 |     | cancels nothing                      |          | OTA's excess phase is 4.3 mrad at 50 Hz | bench printing excess phase is a scratch  |
@@ -47,8 +47,9 @@ The plan was broken by hand calculation before design work started. The table be
 | R9  | Function row at 18 dB can fail with  | low      | 16 dB at every corner, 20 dB at tt      | func bench                                |
 |     | every other row met                  |          |                                         |                                           |
 +-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
-| R10 | 75 um MIM units sit on the MIM.g     | medium   | 74 x 74 um units                        | hoonel_caps netlist. The DRC waits for    |
-|     | limit and overflow the area          |          |                                         | the drawn capacitors                      |
+| R10 | 75 um MIM units sit on the MIM.g     | medium   | 74 x 74 um units                        | DRC of signoff/hoonel_caps.toml: MIM.g    |
+|     | limit and overflow the area          |          |                                         | passes; MIM.gR (chip total) stays open in |
+|     |                                      |          |                                         | signoff/pending                           |
 +-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
 | R11 | The band-pass peak lies below the    | medium   | Trim on the notch at out, band-pass     | trim bench, bp_offset_50/60_pct           |
 |     | notch, so trimming on it adds error  |          | offset printed                          |                                           |
@@ -95,8 +96,8 @@ The first cut (every block as transistors, schematic) was reviewed with short si
 |     |                                      |          | 0.4 V across its oxide                  | bracketed (tests/test_trim.py)            |
 +-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
 | D2  | The vcn replica diode sits at 0.5 UT | medium   | Cascodes and their replica are stacks   | own rows ota_fold_x and ota_fold_y        |
-|     | at ff 70 C, so nx and ny sit 36 to   |          | of one 1u and three 0.13u devices, Vgs  | (ota_op bench, every corner)              |
-|     | 48 mV above na and nb                |          | above 4 UT at ff 70 C                   |                                           |
+|     | at ff 70 C, so nx and ny sit 36 to   |          | of four 0.3u/0.13u devices, Vgs above   | (ota_op bench, every corner)              |
+|     | 48 mV above na and nb                |          | 4 UT at ff 70 C                         |                                           |
 +-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
 | D3  | No sign-off bench strobes, so a swap | medium   | benches/views.py steps NORMAL, BYPASS,  | own rows views_follow, views_distinct,    |
 |     | of en_vin and en_nbp passes every    |          | BANDPASS, REPLICA and NORMAL on         | views_replica and views_bbm at every      |
@@ -144,3 +145,47 @@ The plan of the new chain (doc/bias_chain.rst as first written) was worked throu
 +-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
 
 Checked and found to hold on the plan: every DAC step between 0.997 and 1.002 of the design step without mismatch, at tt, ff and ss, 0, 27 and 70 C and both settings; the sel60 ratio 1.2000, 1.2002 and 1.1999; the open switches' leakage uniform per code (1.74 pA a finger at ff 70 C); saturation of the units and the reference at ff 70 C (5.4 to 5.6 UT); start-up from a joint ramp of vdd and iref to the single operating point; the chain's in-band noise, 0.02 % of the tail current; the chain's power, about 85 nW.
+
+5. Findings on the settle phase
+-------------------------------
+
+A written plan of the integrator hold (hoonel_settle as first cut: hold from the release of rst_n until a 0.5 nA timer charges 1 pF past an inverter threshold, t discharged by an lv NMOS while rst_n is low, switches from n1 to vcm and from n2 to vin) was worked through against the specification with scratch decks of the timer, the switches and the discharge device alone at tt, ss and ff, 0 to 70 C, and over the unit current that trim and sel60 give (0.77 to 1.59 nA). The cell that was built departs from that plan where the table says so (doc/notes/settle-hold.md).
+
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| id  | failing case                         | severity | fix                                     | covered by                                |
++=====+======================================+==========+=========================================+===========================================+
+| S1  | The open discharge NMOS (0.15u/2u)   | high     | t has no discharge device. It starts at | startup bench hold_ms and settle_ms at    |
+|     | leaks 0.57 nA at ff 27 C and 2.67 nA |          | 0 V with the supply and charges once    | every corner; the timer decks of          |
+|     | at ff 70 C with 0.6 V across it,     |          | the chain drives vbp, so the hold runs  | doc/notes/settle-hold.md (0.79 to 1.97    |
+|     | more than the timer's 0.5 to 0.8 nA: |          | from power-up. A reset no longer        | ms over corners and unit current)         |
+|     | t stalls and the loop stays held     |          | restarts it                             |                                           |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| S2  | t parks below vdd where the timer    | medium   | The first inverter's NMOS is minimum    | timer decks: t within 2 mV of vdd at      |
+|     | current meets the leakage on t, and  |          | size (0.15 nA of gate current at ff     | 7.9 ms, cell current 0.03 nA at tt and    |
+|     | the first inverter then conducts     |          | 70 C) and nothing else loads t. A latch | 1.4 nA at ff 70 C; power row              |
+|     | (330 nA at ff 27 C)                  |          | onto t was tried and stopped the        |                                           |
+|     |                                      |          | slow_cold deck with 'timestep too       |                                           |
+|     |                                      |          | small' as it fired                      |                                           |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| S3  | n1 is held at vcm and n2 at vin, but | medium   | The 20 ms start-up figure is stated for | startup bench at every corner (nominal,   |
+|     | the loop's own point is n1 = vcm +   |          | vin at vcm and no interferer, with the  | no mismatch). Not covered on the mismatch |
+|     | (vin - vcm)/2 plus offsets: an error |          | release-error budget in the datasheet   | samples; offsets of the OTAs are listed   |
+|     | of 10 mV at release takes 20.6 ms to |          |                                         | in the datasheet as the condition         |
+|     | settle to 2 mV (linear Q = 2 model)  |          |                                         |                                           |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| S4  | A hold keyed to the release of rst_n | medium   | The hold is timed from power-up and is  | AC benches and views bench hold rst_n     |
+|     | clamps a loop that has already       |          | independent of rst_n                    | low or release it without a hold; func    |
+|     | settled after a long or repeated     |          |                                         | and views rows at every corner            |
+|     | reset, and a BANDPASS strobe inside  |          |                                         |                                           |
+|     | the hold reads nbp near zero         |          |                                         |                                           |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| S5  | Closing on an empty C1 draws 89 pC   | low      | 200 kOhm of rppd in series with the n1  | startup bench at every corner             |
+|     | from vcm, 34 to 45 uA peak           |          | switch: 2.3 uA peak, 39 us time         |                                           |
+|     |                                      |          | constant                                |                                           |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| S6  | gu = 23 nS from the plan's budget    | low      | None needed: the unit OTA gives about   | trim bench f0 rows                        |
+|     | with 197 pF puts 50 Hz outside the   |          | 31 nS at tt, and the hold does not      |                                           |
+|     | trim range                           |          | depend on gu                            |                                           |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+
+Checked and found to hold on the plan: an open switch leaks about 90 fA at ff 70 C with a channel conductance of 0.5 pS, which moves n2 by about 2 uV and adds nothing measurable to the notch depth or the noise while vin and n2 stay above 0.25 V; the closed switches give 10 to 25 kOhm; the charge injected as the switches open is about 2.5 uV on 197 pF; with iref late or absent the hold lasts until the chain is up.

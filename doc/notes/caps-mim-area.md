@@ -6,11 +6,11 @@
 
 ## 2. Cause
 
-C1 and C2 are 24 cap_cmim units of 74 x 74 um each, so the 48 active units alone cover 262848 um2, 1.5 times the allowance. Cff adds 756 um2 and the dummy ring 21120 um2. Without dummies the array would still fail, and so would the earlier 18 units a capacitor (197136 um2). Any array of more than 31 units of this size fails MIM.gR.
+C1 and C2 are 24 cap_cmim units of 74 x 74 um each, so the 48 active units alone cover 262848 um2, 1.5 times the allowance. Cff adds 1029.5 um2 as drawn (29 x 35.5 um) and the dummy ring 21120 um2. Without dummies the array would still fail, and so would the earlier 18 units a capacitor (197136 um2). Any array of more than 31 units of this size fails MIM.gR.
 
 ## 3. Fix
 
-None in the layout, because the unit count and size are set by the capacitor values in cells/hoonel_caps.spice. A pass needs C1 + C2 below about 230 pF in total (174800 um2 less the dummy ring, at 1.5 fF/um2), so about 115 pF each against 197 pF now, which raises kT/C noise, or a second capacitor type for part of the loop capacitance. MIM.gR is a recommended rule, so accepting it with the foundry is the other way.
+None in the layout, because the unit count and size are set by the capacitor values in cells/hoonel_caps.spice. A pass needs C1 + C2 below about 230 pF in total (174800 um2 less the dummy ring, at 1.5 fF/um2), or about 170 pF once the buffer's 60 pF low-pass (40328 um2) is counted too, so at most 12 units each against 24 now (section 4), which raises kT/C noise, or a second capacitor type for part of the loop capacitance. MIM.gR is a recommended rule, so accepting it with the foundry is the other way.
 
 ## 4. Why the capacitors cannot shrink to fit
 
