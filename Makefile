@@ -34,6 +34,7 @@ help:
 	@echo "make signoff  every configuration in signoff/"
 	@echo "make crossings  each block's shortest bench at the crossing corners (outside CI)"
 	@echo "make model-long  model linearity and 32 s spectrum at tt (outside CI, doc/model.rst)"
+	@echo "make startup-order  start-up with iref before, with, 10 ms after vdd and absent at tt (outside CI)"
 	@echo "make plots    datasheet plots in doc/plots from a sign-off run (PLOTS_RUN, PLOTS_NAME)"
 	@echo "make results  results tables of the datasheet and README from that run"
 	@echo "make clean    removes build/"

@@ -4,6 +4,9 @@
 
 * bench controls
 .param code=15 sel=0 reset_hold=1 ramp=0 sample_from=0
+* reference current: with the supply (iref_at = 0), ramping up from iref_at
+* (iref_at > 0), at full value before the supply (iref_at < 0), absent (iref_on = 0)
+.param iref_on=1 iref_at=0 iref_ramp=100u
 * strobe: first rising edge at strobe_at, high for strobe_high, every strobe_period
 .param strobe_at=10 strobe_high=0.5m strobe_period=2m
 .param b4={floor(code/16)}
@@ -129,7 +132,114 @@ Vscale scale 0    1
 Bramp  rampn 0    V = v(scale) * (1 - {ramp} + {ramp} * min(1, max(0, v(vdd) / {vdd})))
 Vcm    cm   cmr  {0.45*(1-ramp)}
 Bcm    cmr  0    V = {0.45*ramp} * v(rampn)
-Biref  vdd  iref I = {10n*(temper+273.15)/300.15} * v(rampn)
+
+* reference current, sunk by the IP from the SoC's PTAT source
+* Before the supply the source runs from the SoC's own domain, so it follows
+* only Vscale, and the current flows through the reference diodes to vss with
+* vdd at zero. The lines between the markers are typed out by
+* benches/scripts/iref_pwl.py.
+* iref_pwl.py begin
+.if (iref_at == 0)
+Biref  vdd  iref I = {iref_on*10n*(temper+273.15)/300.15} * v(rampn)
+.elseif (iref_at < 0)
+Biref  vdd  iref I = {iref_on*10n*(temper+273.15)/300.15} * v(scale)
+.else
+Viref  irefn 0   PWL(
++ 0 0 {iref_at} 0 {iref_at+0.01*iref_ramp} 0.01 {iref_at+0.02*iref_ramp} 0.02 {iref_at+0.03*iref_ramp} 0.03 {iref_at+0.04*iref_ramp} 0.04
++ {iref_at+0.05*iref_ramp} 0.05 {iref_at+0.06*iref_ramp} 0.06 {iref_at+0.07*iref_ramp} 0.07 {iref_at+0.08*iref_ramp} 0.08 {iref_at+0.09*iref_ramp} 0.09 {iref_at+0.10*iref_ramp} 0.10
++ {iref_at+0.11*iref_ramp} 0.11 {iref_at+0.12*iref_ramp} 0.12 {iref_at+0.13*iref_ramp} 0.13 {iref_at+0.14*iref_ramp} 0.14 {iref_at+0.15*iref_ramp} 0.15 {iref_at+0.16*iref_ramp} 0.16
++ {iref_at+0.17*iref_ramp} 0.17 {iref_at+0.18*iref_ramp} 0.18 {iref_at+0.19*iref_ramp} 0.19 {iref_at+0.20*iref_ramp} 0.20 {iref_at+0.21*iref_ramp} 0.21 {iref_at+0.22*iref_ramp} 0.22
++ {iref_at+0.23*iref_ramp} 0.23 {iref_at+0.24*iref_ramp} 0.24 {iref_at+0.25*iref_ramp} 0.25 {iref_at+0.26*iref_ramp} 0.26 {iref_at+0.27*iref_ramp} 0.27 {iref_at+0.28*iref_ramp} 0.28
++ {iref_at+0.29*iref_ramp} 0.29 {iref_at+0.30*iref_ramp} 0.30 {iref_at+0.31*iref_ramp} 0.31 {iref_at+0.32*iref_ramp} 0.32 {iref_at+0.33*iref_ramp} 0.33 {iref_at+0.34*iref_ramp} 0.34
++ {iref_at+0.35*iref_ramp} 0.35 {iref_at+0.36*iref_ramp} 0.36 {iref_at+0.37*iref_ramp} 0.37 {iref_at+0.38*iref_ramp} 0.38 {iref_at+0.39*iref_ramp} 0.39 {iref_at+0.40*iref_ramp} 0.40
++ {iref_at+0.41*iref_ramp} 0.41 {iref_at+0.42*iref_ramp} 0.42 {iref_at+0.43*iref_ramp} 0.43 {iref_at+0.44*iref_ramp} 0.44 {iref_at+0.45*iref_ramp} 0.45 {iref_at+0.46*iref_ramp} 0.46
++ {iref_at+0.47*iref_ramp} 0.47 {iref_at+0.48*iref_ramp} 0.48 {iref_at+0.49*iref_ramp} 0.49 {iref_at+0.50*iref_ramp} 0.50 {iref_at+0.51*iref_ramp} 0.51 {iref_at+0.52*iref_ramp} 0.52
++ {iref_at+0.53*iref_ramp} 0.53 {iref_at+0.54*iref_ramp} 0.54 {iref_at+0.55*iref_ramp} 0.55 {iref_at+0.56*iref_ramp} 0.56 {iref_at+0.57*iref_ramp} 0.57 {iref_at+0.58*iref_ramp} 0.58
++ {iref_at+0.59*iref_ramp} 0.59 {iref_at+0.60*iref_ramp} 0.60 {iref_at+0.61*iref_ramp} 0.61 {iref_at+0.62*iref_ramp} 0.62 {iref_at+0.63*iref_ramp} 0.63 {iref_at+0.64*iref_ramp} 0.64
++ {iref_at+0.65*iref_ramp} 0.65 {iref_at+0.66*iref_ramp} 0.66 {iref_at+0.67*iref_ramp} 0.67 {iref_at+0.68*iref_ramp} 0.68 {iref_at+0.69*iref_ramp} 0.69 {iref_at+0.70*iref_ramp} 0.70
++ {iref_at+0.71*iref_ramp} 0.71 {iref_at+0.72*iref_ramp} 0.72 {iref_at+0.73*iref_ramp} 0.73 {iref_at+0.74*iref_ramp} 0.74 {iref_at+0.75*iref_ramp} 0.75 {iref_at+0.76*iref_ramp} 0.76
++ {iref_at+0.77*iref_ramp} 0.77 {iref_at+0.78*iref_ramp} 0.78 {iref_at+0.79*iref_ramp} 0.79 {iref_at+0.80*iref_ramp} 0.80 {iref_at+0.81*iref_ramp} 0.81 {iref_at+0.82*iref_ramp} 0.82
++ {iref_at+0.83*iref_ramp} 0.83 {iref_at+0.84*iref_ramp} 0.84 {iref_at+0.85*iref_ramp} 0.85 {iref_at+0.86*iref_ramp} 0.86 {iref_at+0.87*iref_ramp} 0.87 {iref_at+0.88*iref_ramp} 0.88
++ {iref_at+0.89*iref_ramp} 0.89 {iref_at+0.90*iref_ramp} 0.90 {iref_at+0.91*iref_ramp} 0.91 {iref_at+0.92*iref_ramp} 0.92 {iref_at+0.93*iref_ramp} 0.93 {iref_at+0.94*iref_ramp} 0.94
++ {iref_at+0.95*iref_ramp} 0.95 {iref_at+0.96*iref_ramp} 0.96 {iref_at+0.97*iref_ramp} 0.97 {iref_at+0.98*iref_ramp} 0.98 {iref_at+0.99*iref_ramp} 0.99 {iref_at+1.00*iref_ramp} 1.00
++ {iref_at+iref_ramp+2u} 1 {iref_at+iref_ramp+4u} 1 {iref_at+iref_ramp+6u} 1 {iref_at+iref_ramp+8u} 1 {iref_at+iref_ramp+10u} 1 {iref_at+iref_ramp+12u} 1
++ {iref_at+iref_ramp+14u} 1 {iref_at+iref_ramp+16u} 1 {iref_at+iref_ramp+18u} 1 {iref_at+iref_ramp+20u} 1 {iref_at+iref_ramp+22u} 1 {iref_at+iref_ramp+24u} 1
++ {iref_at+iref_ramp+26u} 1 {iref_at+iref_ramp+28u} 1 {iref_at+iref_ramp+30u} 1 {iref_at+iref_ramp+32u} 1 {iref_at+iref_ramp+34u} 1 {iref_at+iref_ramp+36u} 1
++ {iref_at+iref_ramp+38u} 1 {iref_at+iref_ramp+40u} 1 {iref_at+iref_ramp+42u} 1 {iref_at+iref_ramp+44u} 1 {iref_at+iref_ramp+46u} 1 {iref_at+iref_ramp+48u} 1
++ {iref_at+iref_ramp+50u} 1 {iref_at+iref_ramp+52u} 1 {iref_at+iref_ramp+54u} 1 {iref_at+iref_ramp+56u} 1 {iref_at+iref_ramp+58u} 1 {iref_at+iref_ramp+60u} 1
++ {iref_at+iref_ramp+62u} 1 {iref_at+iref_ramp+64u} 1 {iref_at+iref_ramp+66u} 1 {iref_at+iref_ramp+68u} 1 {iref_at+iref_ramp+70u} 1 {iref_at+iref_ramp+72u} 1
++ {iref_at+iref_ramp+74u} 1 {iref_at+iref_ramp+76u} 1 {iref_at+iref_ramp+78u} 1 {iref_at+iref_ramp+80u} 1 {iref_at+iref_ramp+82u} 1 {iref_at+iref_ramp+84u} 1
++ {iref_at+iref_ramp+86u} 1 {iref_at+iref_ramp+88u} 1 {iref_at+iref_ramp+90u} 1 {iref_at+iref_ramp+92u} 1 {iref_at+iref_ramp+94u} 1 {iref_at+iref_ramp+96u} 1
++ {iref_at+iref_ramp+98u} 1 {iref_at+iref_ramp+100u} 1 {iref_at+iref_ramp+102u} 1 {iref_at+iref_ramp+104u} 1 {iref_at+iref_ramp+106u} 1 {iref_at+iref_ramp+108u} 1
++ {iref_at+iref_ramp+110u} 1 {iref_at+iref_ramp+112u} 1 {iref_at+iref_ramp+114u} 1 {iref_at+iref_ramp+116u} 1 {iref_at+iref_ramp+118u} 1 {iref_at+iref_ramp+120u} 1
++ {iref_at+iref_ramp+122u} 1 {iref_at+iref_ramp+124u} 1 {iref_at+iref_ramp+126u} 1 {iref_at+iref_ramp+128u} 1 {iref_at+iref_ramp+130u} 1 {iref_at+iref_ramp+132u} 1
++ {iref_at+iref_ramp+134u} 1 {iref_at+iref_ramp+136u} 1 {iref_at+iref_ramp+138u} 1 {iref_at+iref_ramp+140u} 1 {iref_at+iref_ramp+142u} 1 {iref_at+iref_ramp+144u} 1
++ {iref_at+iref_ramp+146u} 1 {iref_at+iref_ramp+148u} 1 {iref_at+iref_ramp+150u} 1 {iref_at+iref_ramp+152u} 1 {iref_at+iref_ramp+154u} 1 {iref_at+iref_ramp+156u} 1
++ {iref_at+iref_ramp+158u} 1 {iref_at+iref_ramp+160u} 1 {iref_at+iref_ramp+162u} 1 {iref_at+iref_ramp+164u} 1 {iref_at+iref_ramp+166u} 1 {iref_at+iref_ramp+168u} 1
++ {iref_at+iref_ramp+170u} 1 {iref_at+iref_ramp+172u} 1 {iref_at+iref_ramp+174u} 1 {iref_at+iref_ramp+176u} 1 {iref_at+iref_ramp+178u} 1 {iref_at+iref_ramp+180u} 1
++ {iref_at+iref_ramp+182u} 1 {iref_at+iref_ramp+184u} 1 {iref_at+iref_ramp+186u} 1 {iref_at+iref_ramp+188u} 1 {iref_at+iref_ramp+190u} 1 {iref_at+iref_ramp+192u} 1
++ {iref_at+iref_ramp+194u} 1 {iref_at+iref_ramp+196u} 1 {iref_at+iref_ramp+198u} 1 {iref_at+iref_ramp+200u} 1 {iref_at+iref_ramp+202u} 1 {iref_at+iref_ramp+204u} 1
++ {iref_at+iref_ramp+206u} 1 {iref_at+iref_ramp+208u} 1 {iref_at+iref_ramp+210u} 1 {iref_at+iref_ramp+212u} 1 {iref_at+iref_ramp+214u} 1 {iref_at+iref_ramp+216u} 1
++ {iref_at+iref_ramp+218u} 1 {iref_at+iref_ramp+220u} 1 {iref_at+iref_ramp+222u} 1 {iref_at+iref_ramp+224u} 1 {iref_at+iref_ramp+226u} 1 {iref_at+iref_ramp+228u} 1
++ {iref_at+iref_ramp+230u} 1 {iref_at+iref_ramp+232u} 1 {iref_at+iref_ramp+234u} 1 {iref_at+iref_ramp+236u} 1 {iref_at+iref_ramp+238u} 1 {iref_at+iref_ramp+240u} 1
++ {iref_at+iref_ramp+242u} 1 {iref_at+iref_ramp+244u} 1 {iref_at+iref_ramp+246u} 1 {iref_at+iref_ramp+248u} 1 {iref_at+iref_ramp+250u} 1 {iref_at+iref_ramp+252u} 1
++ {iref_at+iref_ramp+254u} 1 {iref_at+iref_ramp+256u} 1 {iref_at+iref_ramp+258u} 1 {iref_at+iref_ramp+260u} 1 {iref_at+iref_ramp+262u} 1 {iref_at+iref_ramp+264u} 1
++ {iref_at+iref_ramp+266u} 1 {iref_at+iref_ramp+268u} 1 {iref_at+iref_ramp+270u} 1 {iref_at+iref_ramp+272u} 1 {iref_at+iref_ramp+274u} 1 {iref_at+iref_ramp+276u} 1
++ {iref_at+iref_ramp+278u} 1 {iref_at+iref_ramp+280u} 1 {iref_at+iref_ramp+282u} 1 {iref_at+iref_ramp+284u} 1 {iref_at+iref_ramp+286u} 1 {iref_at+iref_ramp+288u} 1
++ {iref_at+iref_ramp+290u} 1 {iref_at+iref_ramp+292u} 1 {iref_at+iref_ramp+294u} 1 {iref_at+iref_ramp+296u} 1 {iref_at+iref_ramp+298u} 1 {iref_at+iref_ramp+300u} 1
++ {iref_at+iref_ramp+302u} 1 {iref_at+iref_ramp+304u} 1 {iref_at+iref_ramp+306u} 1 {iref_at+iref_ramp+308u} 1 {iref_at+iref_ramp+310u} 1 {iref_at+iref_ramp+312u} 1
++ {iref_at+iref_ramp+314u} 1 {iref_at+iref_ramp+316u} 1 {iref_at+iref_ramp+318u} 1 {iref_at+iref_ramp+320u} 1 {iref_at+iref_ramp+322u} 1 {iref_at+iref_ramp+324u} 1
++ {iref_at+iref_ramp+326u} 1 {iref_at+iref_ramp+328u} 1 {iref_at+iref_ramp+330u} 1 {iref_at+iref_ramp+332u} 1 {iref_at+iref_ramp+334u} 1 {iref_at+iref_ramp+336u} 1
++ {iref_at+iref_ramp+338u} 1 {iref_at+iref_ramp+340u} 1 {iref_at+iref_ramp+342u} 1 {iref_at+iref_ramp+344u} 1 {iref_at+iref_ramp+346u} 1 {iref_at+iref_ramp+348u} 1
++ {iref_at+iref_ramp+350u} 1 {iref_at+iref_ramp+352u} 1 {iref_at+iref_ramp+354u} 1 {iref_at+iref_ramp+356u} 1 {iref_at+iref_ramp+358u} 1 {iref_at+iref_ramp+360u} 1
++ {iref_at+iref_ramp+362u} 1 {iref_at+iref_ramp+364u} 1 {iref_at+iref_ramp+366u} 1 {iref_at+iref_ramp+368u} 1 {iref_at+iref_ramp+370u} 1 {iref_at+iref_ramp+372u} 1
++ {iref_at+iref_ramp+374u} 1 {iref_at+iref_ramp+376u} 1 {iref_at+iref_ramp+378u} 1 {iref_at+iref_ramp+380u} 1 {iref_at+iref_ramp+382u} 1 {iref_at+iref_ramp+384u} 1
++ {iref_at+iref_ramp+386u} 1 {iref_at+iref_ramp+388u} 1 {iref_at+iref_ramp+390u} 1 {iref_at+iref_ramp+392u} 1 {iref_at+iref_ramp+394u} 1 {iref_at+iref_ramp+396u} 1
++ {iref_at+iref_ramp+398u} 1 {iref_at+iref_ramp+400u} 1 {iref_at+iref_ramp+402u} 1 {iref_at+iref_ramp+404u} 1 {iref_at+iref_ramp+406u} 1 {iref_at+iref_ramp+408u} 1
++ {iref_at+iref_ramp+410u} 1 {iref_at+iref_ramp+412u} 1 {iref_at+iref_ramp+414u} 1 {iref_at+iref_ramp+416u} 1 {iref_at+iref_ramp+418u} 1 {iref_at+iref_ramp+420u} 1
++ {iref_at+iref_ramp+422u} 1 {iref_at+iref_ramp+424u} 1 {iref_at+iref_ramp+426u} 1 {iref_at+iref_ramp+428u} 1 {iref_at+iref_ramp+430u} 1 {iref_at+iref_ramp+432u} 1
++ {iref_at+iref_ramp+434u} 1 {iref_at+iref_ramp+436u} 1 {iref_at+iref_ramp+438u} 1 {iref_at+iref_ramp+440u} 1 {iref_at+iref_ramp+442u} 1 {iref_at+iref_ramp+444u} 1
++ {iref_at+iref_ramp+446u} 1 {iref_at+iref_ramp+448u} 1 {iref_at+iref_ramp+450u} 1 {iref_at+iref_ramp+452u} 1 {iref_at+iref_ramp+454u} 1 {iref_at+iref_ramp+456u} 1
++ {iref_at+iref_ramp+458u} 1 {iref_at+iref_ramp+460u} 1 {iref_at+iref_ramp+462u} 1 {iref_at+iref_ramp+464u} 1 {iref_at+iref_ramp+466u} 1 {iref_at+iref_ramp+468u} 1
++ {iref_at+iref_ramp+470u} 1 {iref_at+iref_ramp+472u} 1 {iref_at+iref_ramp+474u} 1 {iref_at+iref_ramp+476u} 1 {iref_at+iref_ramp+478u} 1 {iref_at+iref_ramp+480u} 1
++ {iref_at+iref_ramp+482u} 1 {iref_at+iref_ramp+484u} 1 {iref_at+iref_ramp+486u} 1 {iref_at+iref_ramp+488u} 1 {iref_at+iref_ramp+490u} 1 {iref_at+iref_ramp+492u} 1
++ {iref_at+iref_ramp+494u} 1 {iref_at+iref_ramp+496u} 1 {iref_at+iref_ramp+498u} 1 {iref_at+iref_ramp+500u} 1 {iref_at+iref_ramp+502u} 1 {iref_at+iref_ramp+504u} 1
++ {iref_at+iref_ramp+506u} 1 {iref_at+iref_ramp+508u} 1 {iref_at+iref_ramp+510u} 1 {iref_at+iref_ramp+512u} 1 {iref_at+iref_ramp+514u} 1 {iref_at+iref_ramp+516u} 1
++ {iref_at+iref_ramp+518u} 1 {iref_at+iref_ramp+520u} 1 {iref_at+iref_ramp+522u} 1 {iref_at+iref_ramp+524u} 1 {iref_at+iref_ramp+526u} 1 {iref_at+iref_ramp+528u} 1
++ {iref_at+iref_ramp+530u} 1 {iref_at+iref_ramp+532u} 1 {iref_at+iref_ramp+534u} 1 {iref_at+iref_ramp+536u} 1 {iref_at+iref_ramp+538u} 1 {iref_at+iref_ramp+540u} 1
++ {iref_at+iref_ramp+542u} 1 {iref_at+iref_ramp+544u} 1 {iref_at+iref_ramp+546u} 1 {iref_at+iref_ramp+548u} 1 {iref_at+iref_ramp+550u} 1 {iref_at+iref_ramp+552u} 1
++ {iref_at+iref_ramp+554u} 1 {iref_at+iref_ramp+556u} 1 {iref_at+iref_ramp+558u} 1 {iref_at+iref_ramp+560u} 1 {iref_at+iref_ramp+562u} 1 {iref_at+iref_ramp+564u} 1
++ {iref_at+iref_ramp+566u} 1 {iref_at+iref_ramp+568u} 1 {iref_at+iref_ramp+570u} 1 {iref_at+iref_ramp+572u} 1 {iref_at+iref_ramp+574u} 1 {iref_at+iref_ramp+576u} 1
++ {iref_at+iref_ramp+578u} 1 {iref_at+iref_ramp+580u} 1 {iref_at+iref_ramp+582u} 1 {iref_at+iref_ramp+584u} 1 {iref_at+iref_ramp+586u} 1 {iref_at+iref_ramp+588u} 1
++ {iref_at+iref_ramp+590u} 1 {iref_at+iref_ramp+592u} 1 {iref_at+iref_ramp+594u} 1 {iref_at+iref_ramp+596u} 1 {iref_at+iref_ramp+598u} 1 {iref_at+iref_ramp+600u} 1
++ {iref_at+iref_ramp+602u} 1 {iref_at+iref_ramp+604u} 1 {iref_at+iref_ramp+606u} 1 {iref_at+iref_ramp+608u} 1 {iref_at+iref_ramp+610u} 1 {iref_at+iref_ramp+612u} 1
++ {iref_at+iref_ramp+614u} 1 {iref_at+iref_ramp+616u} 1 {iref_at+iref_ramp+618u} 1 {iref_at+iref_ramp+620u} 1 {iref_at+iref_ramp+622u} 1 {iref_at+iref_ramp+624u} 1
++ {iref_at+iref_ramp+626u} 1 {iref_at+iref_ramp+628u} 1 {iref_at+iref_ramp+630u} 1 {iref_at+iref_ramp+632u} 1 {iref_at+iref_ramp+634u} 1 {iref_at+iref_ramp+636u} 1
++ {iref_at+iref_ramp+638u} 1 {iref_at+iref_ramp+640u} 1 {iref_at+iref_ramp+642u} 1 {iref_at+iref_ramp+644u} 1 {iref_at+iref_ramp+646u} 1 {iref_at+iref_ramp+648u} 1
++ {iref_at+iref_ramp+650u} 1 {iref_at+iref_ramp+652u} 1 {iref_at+iref_ramp+654u} 1 {iref_at+iref_ramp+656u} 1 {iref_at+iref_ramp+658u} 1 {iref_at+iref_ramp+660u} 1
++ {iref_at+iref_ramp+662u} 1 {iref_at+iref_ramp+664u} 1 {iref_at+iref_ramp+666u} 1 {iref_at+iref_ramp+668u} 1 {iref_at+iref_ramp+670u} 1 {iref_at+iref_ramp+672u} 1
++ {iref_at+iref_ramp+674u} 1 {iref_at+iref_ramp+676u} 1 {iref_at+iref_ramp+678u} 1 {iref_at+iref_ramp+680u} 1 {iref_at+iref_ramp+682u} 1 {iref_at+iref_ramp+684u} 1
++ {iref_at+iref_ramp+686u} 1 {iref_at+iref_ramp+688u} 1 {iref_at+iref_ramp+690u} 1 {iref_at+iref_ramp+692u} 1 {iref_at+iref_ramp+694u} 1 {iref_at+iref_ramp+696u} 1
++ {iref_at+iref_ramp+698u} 1 {iref_at+iref_ramp+700u} 1 {iref_at+iref_ramp+702u} 1 {iref_at+iref_ramp+704u} 1 {iref_at+iref_ramp+706u} 1 {iref_at+iref_ramp+708u} 1
++ {iref_at+iref_ramp+710u} 1 {iref_at+iref_ramp+712u} 1 {iref_at+iref_ramp+714u} 1 {iref_at+iref_ramp+716u} 1 {iref_at+iref_ramp+718u} 1 {iref_at+iref_ramp+720u} 1
++ {iref_at+iref_ramp+722u} 1 {iref_at+iref_ramp+724u} 1 {iref_at+iref_ramp+726u} 1 {iref_at+iref_ramp+728u} 1 {iref_at+iref_ramp+730u} 1 {iref_at+iref_ramp+732u} 1
++ {iref_at+iref_ramp+734u} 1 {iref_at+iref_ramp+736u} 1 {iref_at+iref_ramp+738u} 1 {iref_at+iref_ramp+740u} 1 {iref_at+iref_ramp+742u} 1 {iref_at+iref_ramp+744u} 1
++ {iref_at+iref_ramp+746u} 1 {iref_at+iref_ramp+748u} 1 {iref_at+iref_ramp+750u} 1 {iref_at+iref_ramp+752u} 1 {iref_at+iref_ramp+754u} 1 {iref_at+iref_ramp+756u} 1
++ {iref_at+iref_ramp+758u} 1 {iref_at+iref_ramp+760u} 1 {iref_at+iref_ramp+762u} 1 {iref_at+iref_ramp+764u} 1 {iref_at+iref_ramp+766u} 1 {iref_at+iref_ramp+768u} 1
++ {iref_at+iref_ramp+770u} 1 {iref_at+iref_ramp+772u} 1 {iref_at+iref_ramp+774u} 1 {iref_at+iref_ramp+776u} 1 {iref_at+iref_ramp+778u} 1 {iref_at+iref_ramp+780u} 1
++ {iref_at+iref_ramp+782u} 1 {iref_at+iref_ramp+784u} 1 {iref_at+iref_ramp+786u} 1 {iref_at+iref_ramp+788u} 1 {iref_at+iref_ramp+790u} 1 {iref_at+iref_ramp+792u} 1
++ {iref_at+iref_ramp+794u} 1 {iref_at+iref_ramp+796u} 1 {iref_at+iref_ramp+798u} 1 {iref_at+iref_ramp+800u} 1 {iref_at+iref_ramp+802u} 1 {iref_at+iref_ramp+804u} 1
++ {iref_at+iref_ramp+806u} 1 {iref_at+iref_ramp+808u} 1 {iref_at+iref_ramp+810u} 1 {iref_at+iref_ramp+812u} 1 {iref_at+iref_ramp+814u} 1 {iref_at+iref_ramp+816u} 1
++ {iref_at+iref_ramp+818u} 1 {iref_at+iref_ramp+820u} 1 {iref_at+iref_ramp+822u} 1 {iref_at+iref_ramp+824u} 1 {iref_at+iref_ramp+826u} 1 {iref_at+iref_ramp+828u} 1
++ {iref_at+iref_ramp+830u} 1 {iref_at+iref_ramp+832u} 1 {iref_at+iref_ramp+834u} 1 {iref_at+iref_ramp+836u} 1 {iref_at+iref_ramp+838u} 1 {iref_at+iref_ramp+840u} 1
++ {iref_at+iref_ramp+842u} 1 {iref_at+iref_ramp+844u} 1 {iref_at+iref_ramp+846u} 1 {iref_at+iref_ramp+848u} 1 {iref_at+iref_ramp+850u} 1 {iref_at+iref_ramp+852u} 1
++ {iref_at+iref_ramp+854u} 1 {iref_at+iref_ramp+856u} 1 {iref_at+iref_ramp+858u} 1 {iref_at+iref_ramp+860u} 1 {iref_at+iref_ramp+862u} 1 {iref_at+iref_ramp+864u} 1
++ {iref_at+iref_ramp+866u} 1 {iref_at+iref_ramp+868u} 1 {iref_at+iref_ramp+870u} 1 {iref_at+iref_ramp+872u} 1 {iref_at+iref_ramp+874u} 1 {iref_at+iref_ramp+876u} 1
++ {iref_at+iref_ramp+878u} 1 {iref_at+iref_ramp+880u} 1 {iref_at+iref_ramp+882u} 1 {iref_at+iref_ramp+884u} 1 {iref_at+iref_ramp+886u} 1 {iref_at+iref_ramp+888u} 1
++ {iref_at+iref_ramp+890u} 1 {iref_at+iref_ramp+892u} 1 {iref_at+iref_ramp+894u} 1 {iref_at+iref_ramp+896u} 1 {iref_at+iref_ramp+898u} 1 {iref_at+iref_ramp+900u} 1)
+Biref  vdd  iref I = {iref_on*10n*(temper+273.15)/300.15} * v(irefn) * v(rampn)
+.endif
+* iref_pwl.py end
 
 * amplifier output model: 1 pF and a noiseless 100 kOhm
 Csrc   src  0    1p

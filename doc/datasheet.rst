@@ -100,7 +100,7 @@ hold released                          HOLDTT ms at tt, HOLDSS ms at slow_cold, 
 out within 2 mV (end-of-track)         SETTLETT ms at tt, SETTLESS ms at slow_cold, SETTLEFF ms at fast_hot
 =====================================  =========================================================
 
-The hold lasts 0.8 to 2.0 ms after the bias chain is up over the corners, the trim range and both settings (scratch decks of the timer alone, doc/notes/settle-hold.md). With iref absent the hold never ends and out follows vin. With iref late it ends about 1.3 ms after iref arrives. vcm must be up before the hold ends, and C1 then draws at most 2.3 uA from it. The settling time above holds with vin at vcm and no interferer. The loop's own operating point is n1 = vcm + (vin - vcm)/2 and n2 = vin, plus the OTAs' offsets, so any part of these that the hold does not set must ring down with the Q = 2 poles, about 20 ms for 10 mV at the release (linear model). Once the hold has ended, the cell draws about 0.03 nA at tt and 1.4 nA at ff 70 C.
+The hold lasts 0.8 to 2.0 ms after the bias chain is up over the corners, the trim range and both settings (scratch decks of the timer alone, doc/notes/settle-hold.md). With iref late the hold ends about 1.0 ms after iref arrives, and with iref on before the supply it ends as with iref on with it. With iref absent the hold never ends, so n2 follows vin, but out is not driven, because the buffer's bias comes from iref as well (make startup-order, doc/notes/startup-iref-order.md). vcm must be up before the hold ends, and C1 then draws at most 2.3 uA from it. The settling time above holds with vin at vcm and no interferer. The loop's own operating point is n1 = vcm + (vin - vcm)/2 and n2 = vin, plus the OTAs' offsets, so any part of these that the hold does not set must ring down with the Q = 2 poles, about 20 ms for 10 mV at the release (linear model). Once the hold has ended, the cell draws about 0.03 nA at tt and 1.4 nA at ff 70 C.
 
 5. Results
 ----------
