@@ -70,7 +70,7 @@ The lv NMOS of this PDK has a very low threshold at long channel length: a 0.9u/
 4. Trim, test mode and start-up
 -------------------------------
 
-Every unit tail current is I_u = k Iref (88 + code)/103, with a 6/5 step of the tail diode for 60 Hz. Code 15 is nominal and gives the untrimmed error. At tt the code spans 0.854 to 1.156 of the nominal notch frequency (rows trim_span_low and trim_span_high, section 5). One code serves both settings. It is found at 50 Hz at 27 C by the trim search in tester/hoonel_tester, which fits the notch of each AC sweep and picks the nearest code. The notch at out is the only production trim measurement. The band-pass view is for diagnosis, because its peak lies 0.14 to 0.22 % below the notch (trim bench of run r15, every corner and sample, both settings).
+Every unit tail current is I_u = k Iref (88 + code)/103, with a 6/5 step of the tail diode for 60 Hz. Code 15 is nominal and gives the untrimmed error. At tt the code spans 0.854 to 1.156 of the nominal notch frequency (rows trim_span_low and trim_span_high, section 5). One code serves both settings. It is found at 50 Hz at 27 C by the trim search in tester/hoonel_tester, which fits the notch of each AC sweep and picks the nearest code. Where the chosen code lies within six codes of the most significant carry (code 15 to 16), the search also measures both codes of the carry, because a carry that steps backwards could hide a better code beyond it, and any backward step makes it measure every code. The notch at out is the only production trim measurement. The band-pass view is for diagnosis, because its peak lies 0.14 to 0.22 % below the notch (trim bench of run r15, every corner and sample, both settings).
 
 Each strobe rising edge opens every transmission gate and advances the view. The falling edge closes the gates of the new view. rst_n low gives NORMAL at once. The views are listed below.
 

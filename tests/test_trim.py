@@ -137,10 +137,27 @@ def test_step_back_below_the_target(nominal):
 def test_backward_carry_gives_best_or_says_so(scale):
     f0_of_code = carry_plant(scale=scale)
     result = trim_search(Bench(f0_of_code), 50.0)
-    if scale == pytest.approx(1.04):
-        pytest.xfail("listed miss: a backward carry that the search never crosses leaves a bracketed "
-                     "local best (code 11, 0.04 % off) where code 17 is 0.01 % off")
     assert result.code == best_code(f0_of_code, 50.0) or not result.monotonic
+
+
+def test_local_best_below_a_backward_carry():
+    # code 11 is bracketed and 0.04 % off, code 17 beyond the carry 0.01 % off
+    f0_of_code = carry_plant(scale=1.04)
+    bench = Bench(f0_of_code)
+    result = trim_search(bench, 50.0)
+    assert 15 in bench.codes and 16 in bench.codes
+    assert not result.monotonic
+    assert result.code == best_code(f0_of_code, 50.0) == 17
+
+
+def test_carry_out_of_reach_is_not_measured():
+    # the best code 4 lies 11 codes below the carry, which no backward step of the plant reaches
+    f0_of_code = plant(scale=50.0 / (50.0 * 92 / 103))
+    bench = Bench(f0_of_code)
+    result = trim_search(bench, 50.0)
+    assert result.code == 4
+    assert 16 not in bench.codes
+    assert result.monotonic
 
 
 def test_monotonic_plant_is_marked_monotonic():

@@ -85,16 +85,27 @@ def backward_steps(f0_by_code):
             if np.sign(f0_by_code[high] - f0_by_code[low]) != overall]
 
 
-def trim_search(measure, target_hz, kind="notch", nominal=15, base=88, codes=range(32)):
+# The most significant bit's carry switches every other unit of the DAC at
+# once, so its step can go backwards by several design steps under mismatch.
+# A local best up to CARRY_REACH codes away from it can hide a better code
+# beyond it, so both codes of the carry are measured there.
+MAJOR_CARRY = 16
+CARRY_REACH = 6
+
+
+def trim_search(measure, target_hz, kind="notch", nominal=15, base=88, codes=range(32),
+                carry=MAJOR_CARRY, reach=CARRY_REACH):
     """Find the trim code whose fitted resonance lies nearest target_hz.
 
     measure(code) returns a Sweep.  The search starts at the nominal code,
     jumps to the predicted code and then measures neighbours until the
     chosen code has measured neighbours on both sides (or sits at an end
     of the range), so it is the nearest measured code and a local best.
-    Where the measured codes do not step in one direction, a local best
-    says nothing of the others, so every code is measured, the global best
-    is taken and the result is marked not monotonic.
+    Where the chosen code lies within reach codes of the major carry, both
+    codes of the carry are measured as well.  Where the measured codes do
+    not step in one direction, a local best says nothing of the others, so
+    every code is measured, the global best is taken and the result is
+    marked not monotonic.
     """
     target_hz = finite_number(target_hz, "target frequency")
     if target_hz <= 0:
@@ -130,8 +141,13 @@ def trim_search(measure, target_hz, kind="notch", nominal=15, base=88, codes=ran
             result.code = pick_code(result.f0_by_code, target_hz)
             return result
         if not missing:
-            result.code = chosen
-            return result
+            hidden = [code for code in _carry_codes(position, carry, reach, chosen)
+                      if code not in result.f0_by_code]
+            if not hidden:
+                result.code = chosen
+                return result
+            take(hidden[0])
+            continue
 
         # predicted code first, then the neighbour on the target side
         predicted = _predict(result.f0_by_code, target_hz, base, codes)
@@ -144,6 +160,15 @@ def trim_search(measure, target_hz, kind="notch", nominal=15, base=88, codes=ran
         take(missing[0])
 
     raise MeasurementError("trim search did not settle on a code")
+
+
+def _carry_codes(position, carry, reach, chosen):
+    """Both codes of the major carry, where it lies within reach of the chosen code."""
+    if carry is None or carry not in position or carry - 1 not in position:
+        return []
+    if min(abs(carry - chosen), abs(carry - 1 - chosen)) > reach:
+        return []
+    return [carry - 1, carry]
 
 
 def _bracketed(f0_by_code, neighbours, target_hz):
