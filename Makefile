@@ -37,6 +37,7 @@ help:
 	@echo "make startup-order  start-up with iref before, with, 10 ms after vdd and absent at tt (outside CI)"
 	@echo "make plots    datasheet plots in doc/plots from a sign-off run (PLOTS_RUN, PLOTS_NAME)"
 	@echo "make results  results tables of the datasheet and README from that run"
+	@echo "make noise-breakdown  folded output noise by device and cause at tt and fast_hot"
 	@echo "make clean    removes build/"
 
 # crossing corners, outside CI; their results are recorded in doc/crossings.rst
