@@ -56,7 +56,7 @@ def subcircuits(netlist):
     text = re.sub(r"\n\+", " ", Path(netlist).read_text())
     found, current = {}, None
     for line in text.splitlines():
-        words = line.split()
+        words = line.split("$")[0].split()
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()
@@ -66,7 +66,7 @@ def subcircuits(netlist):
         elif head == ".ends":
             current = None
         elif current and head.startswith("x"):
-            plain = [w for w in words[1:] if "=" not in w and not w.startswith("$")]
+            plain = [w for w in words[1:] if "=" not in w]
             params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
             found[current]["items"].append((head, [w.lower() for w in plain[:-1]], plain[-1].lower(), params))
     return found

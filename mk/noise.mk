@@ -10,6 +10,7 @@ NOISE_CORNERS ?= tt fast_hot
 # figures are left in noise_devices.csv of the corner's folder.
 .PHONY: noise-breakdown
 noise-breakdown: all
+	mkdir -p $(NOISE_BUILD)
 	for corner in $(NOISE_CORNERS); do \
 		HOONEL_NOISE_DEVICES=1 signoff sim $(CONFIG) noise --corner $$corner --samples 0 -j 1 \
 			--out $(NOISE_BUILD)/$$corner > $(NOISE_BUILD)/$$corner.log 2>&1 \
