@@ -4,8 +4,10 @@
 
 .subckt hoonel_caps n1 n2 vin vss
 
+* the unit lines between the markers are typed out by cells/scripts/caps_units.py
+* caps_units.py begin
 * C1, n1 to ground, 24 units
-XC1_1  n1   vss  cap_cmim w=74u l=74u  $ 74 um square: 8.2 pF a unit, inside the 5625 um2 MIM.g limit; 24 units put kT/C noise under the limit at fast_hot
+XC1_1  n1   vss  cap_cmim w=74u l=74u  $ 74 um square: 8.2 pF a unit, inside the 5625 um2 MIM.g limit; 24 units (197 pF) keep the folded noise under the limit at fast_hot
 XC1_2  n1   vss  cap_cmim w=74u l=74u
 XC1_3  n1   vss  cap_cmim w=74u l=74u
 XC1_4  n1   vss  cap_cmim w=74u l=74u
@@ -55,6 +57,7 @@ XC2_21 n2   vin  cap_cmim w=74u l=74u
 XC2_22 n2   vin  cap_cmim w=74u l=74u
 XC2_23 n2   vin  cap_cmim w=74u l=74u
 XC2_24 n2   vin  cap_cmim w=74u l=74u
+* caps_units.py end
 
 * excess-phase cancellation
 XCff    n1   vin  cap_cmim w=29u l=35.5u  $ 1.54 pF: cancels the loop OTAs' excess phase at f0, set by a depth sweep at tt on the extracted core

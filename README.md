@@ -146,7 +146,7 @@ Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed 
 
 | folder | content |
 |---|---|
-| cells/ | SPICE subcircuits, one block a file; the 48 unit lines of hoonel_caps were typed out by a one-off script |
+| cells/ | SPICE subcircuits, one block a file; the unit lines of hoonel_caps are typed out by cells/scripts/caps_units.py from the rows of layout/hoonel_caps.tcl |
 | layout/ | Magic Tcl scripts of the drawn blocks |
 | scripts/ | the layout rule check (LU.b and wide-metal spacing), the plot script and the results-table script |
 | crossings/ | crossing-corner configuration and runner |
