@@ -10,6 +10,8 @@
 
 from pathlib import Path
 
+from markers import rewrite
+
 FIXTURE = Path(__file__).resolve().parent.parent / "fixture.inc"
 BEGIN = "* ramp_pwl.py begin"
 END = "* ramp_pwl.py end"
@@ -27,9 +29,7 @@ def source():
 
 
 def main():
-    text = FIXTURE.read_text().splitlines()
-    first, last = text.index(BEGIN), text.index(END)
-    FIXTURE.write_text("\n".join(text[:first + 1] + source() + text[last:]) + "\n")
+    rewrite(FIXTURE, BEGIN, END, source())
 
 
 if __name__ == "__main__":
