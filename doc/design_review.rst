@@ -189,3 +189,58 @@ A written plan of the integrator hold (hoonel_settle as first cut: hold from the
 +-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
 
 Checked and found to hold on the plan: an open switch leaks about 90 fA at ff 70 C with a channel conductance of 0.5 pS, which moves n2 by about 2 uV and adds nothing measurable to the notch depth or the noise while vin and n2 stay above 0.25 V; the closed switches give 10 to 25 kOhm; the charge injected as the switches open is about 2.5 uV on 197 pF; with iref late or absent the hold lasts until the chain is up.
+
+6. Findings on the drawn core, model and flow
+---------------------------------------------
+
+The landing with the drawn OTA and capacitor array, the real-number model and the controller flow was read against its netlists, layout scripts, benches and a clean-clone sign-off run, with a per-device noise breakdown at fast_hot and tt. The table holds each finding with what repairs it and the test or run that covers it.
+
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| id  | failing case                         | severity | fix                                     | covered by                                |
++=====+======================================+==========+=========================================+===========================================+
+| E1  | The notch moves about 0.8 % down     | high     | Open: centring the notch for the        | Not covered yet. The locked function rows |
+|     | under the specified 20 mVpp tone and |          | specified signal (linear range, Q or a  | (20 and 16 dB) hold at every corner in    |
+|     | interferer, so the func bench reads  |          | large-signal trim target) is not built  | the func bench                            |
+|     | 29.2 dB of hum rejection at tt       |          |                                         |                                           |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| E2  | The trim range does not cover the    | high     | Open: the span is still derived from    | trim_span_low and trim_span_high as       |
+|     | slow corner plus the measured        |          | 2 % of mismatch                         | before; the 20-sample sigma is not        |
+|     | mismatch (sigma 2.6 %)               |          |                                         | measured yet                              |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| E3  | The model's tanh is fitted over      | high     | Open: the model's OTA transfer is still | sndr and model_f0 as before               |
+|     | +-300 mV and overstates the loop's   |          | fitted over +-300 mV                    |                                           |
+|     | linearity by about 10 dB             |          |                                         |                                           |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| E4  | benches/ota.sp biased the drawn OTA  | low      | The bench's tail diode and replicas use | ota_gain of signoff/hoonel_ota.toml; the  |
+|     | from 0.5u/20u units, so ota_gain ran |          | the cell's 0.5u/40u unit; the bench     | bench prints ota_tail_na (0.999 to 1.001  |
+|     | at 0.5 nA instead of 1 nA            |          | prints the tail current                 | nA over the corners, scratch run)         |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| E5  | benches/buffer_block.sp and          | low      | Both are benches of                     | own rows buffer_kick, buffer_settle,      |
+|     | benches/ctrl_tgmux.sp ran in no      |          | signoff/hoonel.toml with own rows: the  | buffer_track_error, ctrl_reset_normal,    |
+|     | configuration                        |          | sampler kick and its recovery, and a    | ctrl_reset_bbm and ctrl_reset_stray at    |
+|     |                                      |          | reset in the middle of each test view   | every corner. ctrl_reset_bbm misses by    |
+|     |                                      |          | on transistors. func at the 60 Hz       | 0.063 ns at fast_hot and is listed in     |
+|     |                                      |          | setting is not run yet                  | signoff/pending                           |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| E6  | Text that was not true (verdict of   | low      | Corrected: the MIM note's Cff area and  | reading                                   |
+|     | datasheet 5.2, the MIM.gR pending    |          | room for units, the pending line (12    |                                           |
+|     | line, the Cff area of the MIM note,  |          | units, about 60 uVrms), D2, R1 and R10; |                                           |
+|     | D2, R1 and R10)                      |          | the datasheet tables and verdict are    |                                           |
+|     |                                      |          | generated from the run they name        |                                           |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| E7  | The start-up deck stopped with       | medium   | The fixture gives iref its own ramp     | make startup-order at tt, recorded in     |
+|     | 'timestep too small' at node iref    |          | with closely spaced corners. The        | doc/notes/startup-iref-order.md: iref 1   |
+|     | when iref arrived 10 ms after vdd    |          | integrator hold lasts until about 1 ms  | ms early, with vdd and 10 ms late settle  |
+|     |                                      |          | after iref arrives, so the loop starts  | 1.5 ms after iref; with iref absent the   |
+|     |                                      |          | at its operating point in either order  | hold never ends and out is not driven     |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| N1  | A third of the output noise power    | medium   | Tried, not adopted: load mirror 1u/40u, | make noise-breakdown at tt and fast_hot   |
+|     | does not scale with C, and the loop's|          | stacks of 0.7u/0.13u and the buffer at  | (doc/notes/noise-breakdown.md); arrays    |
+|     | white noise is 1.33 times the ideal  |          | twice its current give 44.2 uVrms at 24 | tried in doc/notes/noise-array.md; cff    |
+|     | 6n kT/C: the array is 1.86 times the |          | units but move the fast_hot notch by    | bench with own row cff_offset at tt;      |
+|     | kit's recommended chip MIM area      |          | 1.6 %, and 20 units read 47.1 uVrms, so | MIM.gR open in signoff/pending            |
+|     |                                      |          | the array stays at 24 units. Cff is set |                                           |
+|     |                                      |          | by a bench on the transistors           |                                           |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+
+The trim search's local best is repaired as well: where the chosen code lies within six codes of the most significant carry, both codes of the carry are measured, so a carry that steps backwards cannot hide a better code (tests/test_trim.py, test_local_best_below_a_backward_carry, which was a listed miss).

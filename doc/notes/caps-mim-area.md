@@ -17,3 +17,7 @@ None in the layout, because the unit count and size are set by the capacitor val
 The noise bench gives the folded output noise at fast_hot as 52.3 uVrms with 148 pF a capacitor (sign-off run r11) and 47.7 uVrms with 197 pF (`signoff sim signoff/hoonel.toml noise --corner fast_hot`, schematic, 24 units, before the bias chain was rebuilt). Fitting N^2 = a + b/C to the two points gives a = (29.6 uVrms)^2 for the parts that do not scale with C (buffer, low-pass, sampler folding, flicker) and b = 2.75e5 uV^2 pF, 1.5 times the 6n(2Q + 1)kT of the plan at 70 C.
 
 The chip's recommended MIM area, less the buffer's 60 pF low-pass (40328 um2), leaves room for 12 units a capacitor (98.6 pF). The kT/C term alone then gives 52.8 uVrms at fast_hot, above the 50 uVrms limit even with every other source removed, and the fit gives about 60 uVrms. With the plan's ideal OTA noise (b = 1.85e5) and no other source it would be 43 uVrms, so meeting both needs an OTA at its theoretical noise and a noiseless buffer, which this design is not. The array keeps 24 units a capacitor, and MIM.gR stays open in signoff/pending until a waiver of the recommended rule is agreed.
+
+## 5. Smaller array with the noise cut at its causes
+
+The noise was then cut at its causes (load mirror, mirror stacks and buffer) on a scratch branch, and arrays of 24 and 20 units a capacitor were run again (doc/notes/noise-array.md). 20 units read 47.1 uVrms at fast_hot, and the fit of those runs needs about 23 units a capacitor for 45 uVrms, while the common-centroid array steps by four units. The cuts moved the trimmed notch at fast_hot by 1.6 % and were not adopted, so the array keeps 24 units and Cff stays 1.54 pF (1.504 pF by the cff bench at tt).
