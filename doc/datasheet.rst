@@ -298,6 +298,29 @@ Over 0.5 to 25 Hz and 120 to 250 Hz the gain stays within 0.44 dB of the 1 Hz ga
 
 The density peaks near f0, where the loop's own noise is shaped by the Q = 2 band-pass, and the sampler folds the density above 500 Hz into the band. fast_hot is the worst corner (47.7 uVrms at both settings).
 
+The shares of the folded 50 Hz estimate by cause are listed below, from `make noise-breakdown` on the tree of commit 875ca98 (extracted core, outside CI, doc/notes/noise-breakdown.md), in uV².
+
+==============================  ======  ===========  ===============
+cause                           kind    tt, code 16  fast_hot, code 8
+==============================  ======  ===========  ===============
+input pair, x3 path             white   523.1        658.7
+mirror stack diodes             flicker 330.9        361.4
+mirror stack diodes             white   221.9        285.9
+PMOS load mirror                white   106.2        141.6
+PMOS load mirror                flicker 112.5        128.5
+mirror stack outputs            flicker 111.0        124.2
+mirror stack outputs            white   74.7         99.0
+buffer                          white   97.2         139.8
+buffer                          flicker 71.0         77.1
+input pair, x1 path             white   58.5         75.5
+input pair, x3 path             flicker 66.8         70.8
+buffer low-pass rppd            white   32.6         41.4
+sampler reset switch (fixture)  flicker below 0.1 %  48.5
+folded total                            1825.3       2278.6
+==============================  ======  ===========  ===============
+
+The loop's white noise (pair, stacks and load) is about 55 % of the total and scales with 1/C. The PMOS channels read 1.85 times 2qI because of the kit's lv PMOS flicker-to-thermal setting, which no sizing changes. Cutting the rest at its causes did not let the array shrink below 24 units a capacitor at 45 uVrms (doc/notes/noise-array.md).
+
 6.4 Supply rejection
 ~~~~~~~~~~~~~~~~~~~~
 

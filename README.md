@@ -136,6 +136,7 @@ The main commands are listed below; `make help` prints them.
 | `make run` | trim search, then the 160 ms whole-circuit transient with tone and interferer at tt (about 10 minutes); it needs signoff, which supplies the corner's models and cells |
 | `make signoff` | every configuration in signoff/ |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI |
+| `make noise-breakdown` | the noise bench at tt and fast_hot with every device's share of the folded estimate, printed by cause, outside CI (doc/notes/noise-breakdown.md) |
 | `make startup-order` | the start-up at tt with iref before the supply, with it, 10 ms after it and absent, outside CI (doc/notes/startup-iref-order.md) |
 | `make plots PLOTS_RUN=... PLOTS_NAME=...` | the datasheet's plots in doc/plots from the benches' data files of a sign-off run folder (default build/signoff/hoonel) and from the drawn core |
 | `make results PLOTS_RUN=... PLOTS_NAME=...` | the results tables of the datasheet and this README from that run folder |
