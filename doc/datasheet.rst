@@ -319,7 +319,7 @@ sampler reset switch (fixture)  flicker below 0.1 %  48.5
 folded total                            1825.3       2278.6
 ==============================  ======  ===========  ===============
 
-The loop's white noise (pair, stacks and load) is about 55 % of the total and scales with 1/C. The PMOS channels read 1.85 times 2qI because of the kit's lv PMOS flicker-to-thermal setting, which no sizing changes. Cutting the rest at its causes did not let the array shrink below 24 units a capacitor at 45 uVrms (doc/notes/noise-array.md).
+The loop's white noise (pair, stacks and load) is about 55 % of the total and scales with 1/C. The PMOS channels read 1.85 times 2qI because the kit's lv PMOS card sets fnto = 1.85, which no sizing changes. Cutting the rest at its causes did not let the array shrink below 24 units a capacitor at 45 uVrms (doc/notes/noise-array.md).
 
 6.4 Supply rejection
 ~~~~~~~~~~~~~~~~~~~~
