@@ -8,13 +8,13 @@
 * Timer, 0.5 nA into 1 pF
 * ------------------------------------------------------------------------------
 * t starts at vss with the supply and charges only once the chain drives vbp, so
-* the hold lasts until the tail currents are up and then 0.6 to 2 ms more. With
+* the hold lasts until the tail currents are up and then 0.8 to 2 ms more. With
 * iref absent the timer never runs out and the integrators stay held.
 * There is no reset device on t: every lv NMOS that could discharge it leaks
 * 0.2 to 3 nA at ff 70 C, more than the timer supplies.
 XPc1   tc1    vbp    vdd    vdd  sg13_lv_pmos w=0.5u  l=40u   ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ tail unit
 XPc2   t      vbp    tc1    vdd  sg13_lv_pmos w=0.5u  l=40u   ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ tail unit in series, half the unit current
-XCt    t      vss    cap_cmim w=26u l=26u                                                              $ 1.0 pF: 1.4 ms at tt code 15
+XCt    t      vss    cap_cmim w=26u l=26u                                                              $ 1.0 pF: hold of about 1.2 ms at tt, code 16
 
 * threshold
 * A latch back onto t stopped the slow_cold start-up deck with 'timestep too
