@@ -1,6 +1,6 @@
 # Hoonel
 
-Hoonel is a 50/60 Hz mains notch for the ECG channel of a wearable SoC on IHP SG13G2. A gm-C Tow-Thomas biquad of weak-inversion recycling folded cascode OTAs sits between the instrumentation amplifier and a 10-bit SAR ADC, passes 0.5 to 250 Hz, notches 50 or 60 Hz after a 5-bit trim and draws about 0.29 uW from 1.2 V. A test mode puts the notch node, the input or a band-pass node on the output and a replica tail current on the test bus. The datasheet is doc/datasheet.rst and the review table doc/design_review.rst.
+Hoonel is a 50/60 Hz mains notch for the ECG channel of a wearable SoC on IHP SG13G2. A gm-C Tow-Thomas biquad of weak-inversion recycling folded cascode OTAs sits between the instrumentation amplifier and a 10-bit SAR ADC, passes 0.5 to 250 Hz, notches 50 or 60 Hz after a 5-bit trim and draws about 0.27 uW from 1.2 V. At power-up a settle cell holds the integrators at their operating point until the bias chain is up, so the output settles in about 1.5 ms. A test mode puts the notch node, the input or a band-pass node on the output and a replica tail current on the test bus. The datasheet is doc/datasheet.rst and the review table doc/design_review.rst.
 
 ```
              iref  trim[4:0] sel60          rst_n strobe
@@ -13,9 +13,11 @@ Hoonel is a 50/60 Hz mains notch for the ECG channel of a wearable SoC on IHP SG
   vin ---+----v------v--------------+      +-> hoonel_tgmux --> atb
          | hoonel_biquad: 5 OTAs,   | n2 ------> |
          | C1, C2, Cff, tap of 2    | nbp -----> |
-         +--------------------------+----------> | (vin)
-                                                 | tbus
-                                                 v
+         +---+-------+--------------+----------> | (vin)
+          n1 |       | n2                        | tbus
+         +---v-------v---+ vcm, vin, vbp         |
+         | hoonel_settle | hold at power-up      |
+         +---------------+                       v
                                            hoonel_buffer --> out (ADC sampler, 2 pF)
 ```
 
