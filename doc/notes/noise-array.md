@@ -63,3 +63,13 @@ On the ten tt samples the same branch read depth_50 55.2 to 74.8 dB, depth_60 50
 The model bench lost its unit-OTA transfer sweep at slow_cold (ss 0 C, code 26) once the load mirror was 1u/40u. Newton failed between -32 and -124 mV of input, wherever the step size and tolerances put it, and a 0.5u/20u load in the same deck passed. The branch's benches/model_ota_buffer.sp therefore set rshunt to 10 TOhm (30 and 100 TOhm still failed at one corner). The model bench then gave model_f0 0.092, 0.041 and 0.162 % and sndr 42.8, 43.2 and 41.9 dB at tt, slow_cold and fast_hot, and the fitted output conductance at tt reads 1.64 pS against 1.44 pS without the shunt.
 
 The cff bench read 37.5 dB of depth at tt with the old 1.54 pF and 75.4 dB with 2.82 pF, at code 17 (as built it reads 67.2 dB at the drawn 1.544 pF and a best Cff of 1.504 pF). The trimmed notch at fast_hot sat 1.8 % low at 50 Hz, against 0.2 % with the old stacks, because the wider stacks' diode is lower. On the branch signoff/hoonel_ota.toml passed DRC, LVS and ota_gain (72.0 dB at its worst corner), and signoff/hoonel_caps.toml passed LVS, caps_ratio (0.030 % at its worst corner) and its planted fault and was open on MIM.gR alone (285850.1 um2).
+
+The func bench (20 mVpp tone and 20 mVpp interferer) on the branch gave the hum rejection below, against run r15.
+
+| corner | r15 | branch with the cuts |
+|---|---|---|
+| tt | 29.2 dB | 33.2 dB |
+| slow_cold | 48.8 dB | 33.6 dB |
+| fast_hot | 36.5 dB | 20.0 dB |
+
+The function row (at least 16 dB) was still met, but its margin at fast_hot fell from 20.5 to 4.0 dB, because the wider stacks put the AC notch 1.8 % low at fast_hot and the compression of g1 and g2 under the interferer moves it further the same way. This is the main reason the cuts were not adopted.
