@@ -133,8 +133,11 @@ def attempt(name, text):
 # it the netlist expansion) and lands within 12 uV of the gmin-stepped start.
 # At ss, 1.08 V, 0 C it stalls with the supply a few mV above zero: there the
 # default solver spent 300 to 400 s refactoring before it gave up, KLU fails in
-# 5 to 9 s. After its first failure in a run the starts go straight to gmin
-# stepping on the default solver (doc/notes/signoff-time.md).
+# 5 to 9 s. After two failures in a run the starts go straight to gmin stepping
+# on the default solver; a single failure on a tt sample (code 16 of sample 1,
+# for example) no longer sends every later start of that run to gmin stepping
+# (doc/notes/signoff-time.md).
+SOURCE_STEPPING_FAILURES = 2
 START_ATTEMPTS = (("optran 1 0 1 0 0 0", "klu"), ("", "noopiter"), ("", ""))
 START_TOLERANCES = "reltol=1e-3 abstol=1e-12 vntol=1e-5"
 MEASURED_OPTIONS = ("", "noopiter")
@@ -148,7 +151,7 @@ BLEED = "Rstart tbus vss 1g noisy=0"
 TIMER_TIE = "Vtimer xdut.xsettle.t vdd 0"
 NODE_LINE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 _starts = {}
-_source_stepping = True
+_source_stepping_failures = 0
 
 
 def bled_top():
@@ -188,9 +191,9 @@ def start_point(code, sel, temp=None):
     tag = f"start_c{key[0]}_s{key[1]}_t{key[2]:g}"
     dump = folder / f"{tag}.txt"
     errors = []
-    global _source_stepping
+    global _source_stepping_failures
     for number, (command, options) in enumerate(START_ATTEMPTS):
-        if number == 0 and not _source_stepping:
+        if number == 0 and _source_stepping_failures >= SOURCE_STEPPING_FAILURES:
             continue
         dump.unlink(missing_ok=True)
         text = deck(tag, {"code": key[0], "sel": key[1]}, f"{command}\nop\nset width=400\nprint all > {dump}".strip(),
@@ -207,7 +210,7 @@ def start_point(code, sel, temp=None):
             return path
         errors.append(error)
         if number == 0:
-            _source_stepping = False
+            _source_stepping_failures += 1
     raise BenchError(f"no operating point start at code {key[0]}, sel60 {key[1]}, {key[2]:g} C: " + " | ".join(errors))
 
 

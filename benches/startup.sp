@@ -10,8 +10,8 @@
 Vsig src cm dc 0
 
 * hoonel_settle holds n1 and n2 at their operating point until its timer runs
-* out 0.9 to 1.5 ms into the record, so out settles within a few ms and 20 ms
-* leave at least 15 settled samples. A start that has not settled by then
+* out 0.9 to 1.5 ms into the record, so out settles within a few ms and 12 ms
+* leave at least nine settled samples. A start that has not settled by then
 * reads as no settling, which fails the row. Steps of up to 50 us stopped the
 * slow_cold deck of the loop without the hold at 51.8 ms, where the band-pass
 * node left its rail (doc/notes/startup-slow-cold-step.md), so the step limit
@@ -20,7 +20,7 @@ Vsig src cm dc 0
 set wr_singlescale
 set wr_vecnames
 save v(samp) v(xdut.en_n2) v(xdut.xsettle.settle)
-tran 20u 20m 0 20u
+tran 20u 12m 0 20u
 wrdata startup.dat v(samp) v(xdut.en_n2) v(xdut.xsettle.settle)
 .endc
 .end

@@ -366,7 +366,7 @@ The recycling mirrors are stacks of 24 short devices (1.4 um2 of gate) instead o
 
 The psrr and noise benches run the trim search first and measure at the code found for their corner and seed.
 
-The ADC sampler of the fixture has switches sized for its 1 kS/s rate (about 60 kOhm), which settle the 2 pF in about 1 us; wider switches only turn the charge sharing into a 10 ns event that costs a fifth of the transient time. startup and power set reltol 3e-4 and func 1e-3; func records 160 ms with its window from 60 ms and runs the sampler's holds and resets from 50 ms, and startup records 20 ms and power 10 ms (doc/notes/signoff-time.md).
+The ADC sampler of the fixture has switches sized for its 1 kS/s rate (about 60 kOhm), which settle the 2 pF in about 1 us; wider switches only turn the charge sharing into a 10 ns event that costs a fifth of the transient time. startup and power set reltol 3e-4 and func 1e-3; func records 160 ms with its window from 60 ms and runs the sampler's holds and resets from 50 ms, and startup records 12 ms and power 10 ms (doc/notes/signoff-time.md).
 
 The plan holds the integrators during reset and wake-up. hoonel_settle holds them from power-up until the bias chain has run its timer out and ignores rst_n, because a timer reset by rst_n needs an lv NMOS on the timer node that leaks more than the timer current at ff, because a hold after every reset release would clamp a loop that has already settled, and because the AC benches and the production trim hold rst_n low, where a hold during reset would short the filter (doc/design_review.rst, section 5).
 

@@ -32,4 +32,4 @@ hoonel_settle has no latch. Without it t still ends within 2 mV of vdd, because 
 
 The cell draws 0.03 nA at tt and about 1.4 nA at ff 70 C once the hold has ended, and up to 20 uA for a few microseconds while t crosses. A series rppd of 200 kOhm limits the current that C1 draws from vcm when the switch closes on an empty capacitor.
 
-The whole-circuit start-up deck (20 ms, scratch `signoff sim` at each corner) settles at 1.5 ms at tt, slow_cold and fast_hot, with the hold ending at 1.22, 1.54 and 0.87 ms. n1 and n2 stay within 0.3 mV of 0.45 V after the release.
+The whole-circuit start-up deck (scratch `signoff sim` at each corner, records of 20 to 30 ms) settles at 1.5 ms at tt, slow_cold and fast_hot, with the hold ending at 1.22, 1.54 and 0.87 ms. n1 and n2 stay within 0.3 mV of 0.45 V after the release.

@@ -77,7 +77,7 @@ Sign-off run r15 (the `.ci/run` of commit 25a1a84, with the real-number model, t
 
 Three changes bring the sign-off inside its budget.
 
-- hoonel_settle holds n1 and n2 at their operating point from power-up until the bias chain has run a timer out (doc/notes/settle-hold.md). The loop no longer slews for up to 158 ms, so the start-up record is 20 ms instead of 210 ms and the power record 10 ms, averaged over the five sampler periods from 5 to 10 ms, instead of 30 ms. The start-up runs took 150 to 186 s each in run r18 (`signoff run signoff/hoonel.toml -j 8` on the working tree before the start tie, eight runs at a time), against 1040 to 1137 s in r15.
+- hoonel_settle holds n1 and n2 at their operating point from power-up until the bias chain has run a timer out (doc/notes/settle-hold.md). The loop no longer slews for up to 158 ms, so the start-up record is 12 ms instead of 210 ms and the power record 10 ms, averaged over the five sampler periods from 5 to 10 ms, instead of 30 ms. With a 20 ms record the start-up runs took 150 to 186 s each in run r18 (`signoff run signoff/hoonel.toml -j 8` on the working tree before the start tie, eight runs at a time), against 1040 to 1137 s in r15.
 - The fixture's B sources (iref, vcm, the trim and test pins, the sampler clocks) are scaled through rampn by an independent 1 V source, so source stepping ramps them with the supply. Before, they stayed at full value while vdd stepped up from zero, and source stepping failed on several tt decks (code 17 at tt, for example), after which every start of the run went to gmin stepping. A scratch starting deck at tt, code 15 took 325 iterations instead of 576.
 - Source stepping runs on the KLU solver. At ss, 1.08 V, 0 C it still stalls with the supply a few mV above zero, but KLU gives up after 5 to 9 s where the default solver spent 300 to 400 s refactoring a near-singular matrix (scratch starting deck at slow_cold, code 15: 401 s of analysis, 280 s of it in the matrix factor). At tt and fast_hot it converges in 77 to 225 iterations (4.5 to 6 s, 4 s of it the netlist expansion) on the same operating point within 12 uV.
 
