@@ -70,7 +70,7 @@ The lv NMOS of this PDK has a very low threshold at long channel length: a 0.9u/
 4. Trim, test mode and start-up
 -------------------------------
 
-Every unit tail current is I_u = k Iref (88 + code)/103, with a 6/5 step of the tail diode for 60 Hz. Code 15 is nominal and gives the untrimmed error. At tt the code spans 0.854 to 1.156 of the nominal notch frequency (rows trim_span_low and trim_span_high, section 5). One code serves both settings. It is found at 50 Hz at 27 C by the trim search in tester/hoonel_tester, which fits the notch of each AC sweep and picks the nearest code. Where the chosen code lies within six codes of the most significant carry (code 15 to 16), the search also measures both codes of the carry, because a carry that steps backwards could hide a better code beyond it, and any backward step makes it measure every code. The notch at out is the only production trim measurement. The band-pass view is for diagnosis, because its peak lies 0.14 to 0.22 % below the notch (trim bench of run r15, every corner and sample, both settings).
+Every unit tail current is I_u = k Iref (88 + code)/103, with a 6/5 step of the tail diode for 60 Hz. Code 15 is nominal and gives the untrimmed error. At tt the code spans 0.854 to 1.156 of the nominal notch frequency (rows trim_span_low and trim_span_high, section 5). One code serves both settings. It is found at 50 Hz at 27 C by the trim search in tester/hoonel_tester, which fits the notch of each AC sweep and picks the nearest code. Where the chosen code lies within six codes of the most significant carry (code 15 to 16), the search also measures both codes of the carry, because a carry that steps backwards could hide a better code beyond it, and any backward step makes it measure every code. The notch at out is the only production trim measurement. The band-pass view is for diagnosis, because its peak lies 0.14 to 0.22 % below the notch (trim bench of run r21, every corner and sample, both settings).
 
 Each strobe rising edge opens every transmission gate and advances the view. The falling edge closes the gates of the new view. rst_n low gives NORMAL at once. The views are listed below.
 
@@ -88,7 +88,7 @@ The tester holds atb at 0.6 V in the REPLICA view, where the gate current of the
 4.1 Start-up
 ~~~~~~~~~~~~
 
-At power-up the timer node of hoonel_settle starts at vss, so the hold switches close as the supply ramps. n1 is held at vcm through 200 kOhm and n2 at vin, which also empties C2. The timer is charged by half a unit tail current from vbp, so it runs only once the reference current and the bias chain are up, and the hold ends when it crosses an inverter threshold. The loop then starts within a fraction of a mV of its operating point, and out settles within a few sampler periods. The hold does not depend on rst_n, so a reset of the test mode never disturbs the filter. The sequence is listed below (startup bench of run r18, supply ramp of 100 us with iref, vcm and the pins ramping with it).
+At power-up the timer node of hoonel_settle starts at vss, so the hold switches close as the supply ramps. n1 is held at vcm through 200 kOhm and n2 at vin, which also empties C2. The timer is charged by half a unit tail current from vbp, so it runs only once the reference current and the bias chain are up, and the hold ends when it crosses an inverter threshold. The loop then starts within a fraction of a mV of its operating point, and out settles within a few sampler periods. The hold does not depend on rst_n, so a reset of the test mode never disturbs the filter. The sequence is listed below (startup bench of run r21, extracted core, supply ramp of 100 us with iref, vcm and the pins ramping with it).
 
 =====================================  =========================================================
 event                                  time
@@ -96,8 +96,8 @@ event                                  time
 supply, iref and vcm ramp              0 to 100 us
 hold switches closed                   during the ramp, as settle follows vdd
 rst_n released (tester)                any time; it does not affect the hold
-hold released                          HOLDTT ms at tt, HOLDSS ms at slow_cold, HOLDFF ms at fast_hot
-out within 2 mV (end-of-track)         SETTLETT ms at tt, SETTLESS ms at slow_cold, SETTLEFF ms at fast_hot
+hold released                          1.22 ms at tt, 1.54 ms at slow_cold, 0.87 ms at fast_hot
+out within 2 mV (end-of-track)         1.5 ms at every corner, because out already sits at its operating point during the hold
 =====================================  =========================================================
 
 The hold lasts 0.8 to 2.0 ms after the bias chain is up over the corners, the trim range and both settings (scratch decks of the timer alone, doc/notes/settle-hold.md). With iref late the hold ends about 1.0 ms after iref arrives, and with iref on before the supply it ends as with iref on with it. With iref absent the hold never ends, so n2 follows vin, but out is not driven, because the buffer's bias comes from iref as well (make startup-order, doc/notes/startup-iref-order.md). vcm must be up before the hold ends, and C1 then draws at most 2.3 uA from it. The settling time above holds with vin at vcm and no interferer. The loop's own operating point is n1 = vcm + (vin - vcm)/2 and n2 = vin, plus the OTAs' offsets, so any part of these that the hold does not set must ring down with the Q = 2 poles, about 20 ms for 10 mV at the release (linear model). Once the hold has ended, the cell draws about 0.03 nA at tt and 1.4 nA at ff 70 C.
@@ -108,7 +108,7 @@ The hold lasts 0.8 to 2.0 ms after the bias chain is up over the corners, the tr
 5.1 Run and sources
 ~~~~~~~~~~~~~~~~~~~
 
-Every figure of this section comes from sign-off run r15, the `.ci/run` of commit 25a1a84 on a clean clone (`signoff run` of signoff/hoonel.toml and of the two drawn-block configurations). The tables are generated by scripts/results_table.py (`make results PLOTS_RUN=... PLOTS_NAME=r15`) from the run folder's spec/values.csv and report.json, and the plots of sections 6 and 7 by scripts/plots.py (`make plots`) from the benches' own data files of the same run.
+Every figure of this section comes from sign-off run r21, the `.ci/run` of commit eee4b89 on a clean clone (`signoff run` of signoff/hoonel.toml and of the two drawn-block configurations). The tables are generated by scripts/results_table.py (`make results PLOTS_RUN=... PLOTS_NAME=r21`) from the run folder's spec/values.csv and report.json, and the plots of sections 6 and 7 by scripts/plots.py (`make plots`) from the benches' own data files of the same run.
 
 The source column gives the netlists that the bench simulated, read from the cells of each of its runs:
 
@@ -151,43 +151,43 @@ The rows of the specification are listed below with their limits. The worst-at c
 ================  ===========  ===========  ===========  ===========  ==============  ===================  ===============================  ===  =============
 row               limit        tt           slow_cold    fast_hot     samples 1-10    worst at             source                           run  status
 ================  ===========  ===========  ===========  ===========  ==============  ===================  ===============================  ===  =============
-depth_50          >= 30 dB     -            -            -            62.0 to 91.1    sample 7             extracted core                   r15  met
-depth_60          >= 30 dB     -            -            -            62.9 to 78.5    sample 3             extracted core                   r15  met
-depth_50_typ      >= 40 dB     67.3         -            -            -               tt                   extracted core                   r15  met (stretch)
-depth_60_typ      >= 40 dB     79.2         -            -            -               tt                   extracted core                   r15  met (stretch)
-f0_50             <= 2.5 %     -            -            -            0.003 to 0.342  sample 3             extracted core                   r15  met
-f0_60             <= 2.5 %     -            -            -            0.011 to 0.491  sample 3             extracted core                   r15  met
-f0_50_corners     <= 2.5 %     0.061        0.952        0.237        -               slow_cold            extracted core                   r15  met
-f0_60_corners     <= 2.5 %     0.052        0.922        0.198        -               slow_cold            extracted core                   r15  met
-depth_50_corners  >= 30 dB     67.3         51.9         52.4         -               slow_cold            extracted core                   r15  met
-depth_60_corners  >= 30 dB     79.2         52.5         56.9         -               slow_cold            extracted core                   r15  met
-f0_50_untrimmed   -25 to 25 %  -1.026       -9.400       7.902        -               slow_cold            extracted core                   r15  met (printed)
-f0_60_untrimmed   -25 to 25 %  -1.013       -9.411       8.006        -               slow_cold            extracted core                   r15  met (printed)
-passband_50       <= 1 dB      0.44         0.43         0.44         -               fast_hot             extracted core                   r15  met
-psrr_50           >= 36 dB     -            -            -            63.2 to 65.0    sample 9             extracted core                   r15  met
-psrr_60           >= 36 dB     -            -            -            63.2 to 65.1    sample 9             extracted core                   r15  met
-psrr_50_corners   >= 36 dB     64.4         65.4         59.9         -               fast_hot             extracted core                   r15  met
-psrr_60_corners   >= 36 dB     64.4         65.4         60.6         -               fast_hot             extracted core                   r15  met
-psrr_100k         >= 20 dB     70.0         71.2         68.6         -               fast_hot             extracted core                   r15  met (stretch)
-noise_50          <= 50 uVrms  42.7         41.2         47.7         -               fast_hot             extracted core, .noise estimate  r15  met
-noise_60          <= 50 uVrms  42.7         41.1         47.7         -               fast_hot             extracted core, .noise estimate  r15  met
-power             <= 1 uW      0.290        -            -            -               tt                   extracted core                   r15  met
-function_typ      >= 20 dB     29.2         -            -            -               tt                   extracted core                   r15  met
-function          >= 16 dB     29.2         48.8         36.5         -               tt                   extracted core                   r15  met
-buffer_pm         >= 50 deg    72.3 / 72.3  76.6 / 76.6  69.5 / 69.5  -               fast_hot cload=0.2p  schematic                        r15  met
-startup           <= 200 ms    110.5        157.5        84.5         -               slow_cold            extracted core                   r15  met
-sndr              >= 32 dB     42.4         42.7         41.6         -               fast_hot             model                            r15  met
-model_f0          <= 2 %       0.159        0.117        0.210        -               fast_hot             model                            r15  met
-logic_bench       <= 0         0            -            -            -               tt                   RTL                              r15  met
-logic_reset       <= 0         0            -            -            -               tt                   RTL                              r15  met
-flow_drc          <= 0         0            -            -            -               tt                   stock flow                       r15  met
-flow_setup        >= 0 ns      1087         -            -            -               tt                   stock flow                       r15  met
-flow_hold         >= 0 ns      907          -            -            -               tt                   stock flow                       r15  met
+depth_50          >= 30 dB     -            -            -            61.9 to 90.3    sample 7             extracted core                   r21  met
+depth_60          >= 30 dB     -            -            -            62.8 to 78.5    sample 3             extracted core                   r21  met
+depth_50_typ      >= 40 dB     67.1         -            -            -               tt                   extracted core                   r21  met (stretch)
+depth_60_typ      >= 40 dB     78.6         -            -            -               tt                   extracted core                   r21  met (stretch)
+f0_50             <= 2.5 %     -            -            -            0.030 to 0.388  sample 4             extracted core                   r21  met
+f0_60             <= 2.5 %     -            -            -            0.043 to 0.433  sample 3             extracted core                   r21  met
+f0_50_corners     <= 2.5 %     0.111        0.924        0.147        -               slow_cold            extracted core                   r21  met
+f0_60_corners     <= 2.5 %     0.108        0.889        0.089        -               slow_cold            extracted core                   r21  met
+depth_50_corners  >= 30 dB     67.1         51.9         52.3         -               slow_cold            extracted core                   r21  met
+depth_60_corners  >= 30 dB     78.6         52.5         56.8         -               slow_cold            extracted core                   r21  met
+f0_50_untrimmed   -25 to 25 %  -1.073       -9.425       7.812        -               slow_cold            extracted core                   r21  met (printed)
+f0_60_untrimmed   -25 to 25 %  -1.070       -9.440       7.903        -               slow_cold            extracted core                   r21  met (printed)
+passband_50       <= 1 dB      0.44         0.43         0.44         -               fast_hot             extracted core                   r21  met
+psrr_50           >= 36 dB     -            -            -            63.2 to 65.0    sample 9             extracted core                   r21  met
+psrr_60           >= 36 dB     -            -            -            63.3 to 65.0    sample 9             extracted core                   r21  met
+psrr_50_corners   >= 36 dB     64.4         65.4         59.9         -               fast_hot             extracted core                   r21  met
+psrr_60_corners   >= 36 dB     64.4         65.4         60.6         -               fast_hot             extracted core                   r21  met
+psrr_100k         >= 20 dB     70.1         71.4         68.8         -               fast_hot             extracted core                   r21  met (stretch)
+noise_50          <= 50 uVrms  42.7         41.2         47.7         -               fast_hot             extracted core, .noise estimate  r21  met
+noise_60          <= 50 uVrms  42.7         41.1         47.7         -               fast_hot             extracted core, .noise estimate  r21  met
+power             <= 1 uW      0.274        -            -            -               tt                   extracted core                   r21  met
+function_typ      >= 20 dB     28.7         -            -            -               tt                   extracted core                   r21  met
+function          >= 16 dB     28.7         47.8         34.7         -               tt                   extracted core                   r21  met
+buffer_pm         >= 50 deg    72.3 / 72.3  76.6 / 76.6  69.5 / 69.5  -               fast_hot cload=0.2p  schematic                        r21  met
+startup           <= 200 ms    1.50         1.50         1.50         -               tt                   extracted core                   r21  met
+sndr              >= 32 dB     42.4         42.7         41.6         -               fast_hot             model                            r21  met
+model_f0          <= 2 %       0.208        0.144        0.300        -               fast_hot             model                            r21  met
+logic_bench       <= 0         0            -            -            -               tt                   RTL                              r21  met
+logic_reset       <= 0         0            -            -            -               tt                   RTL                              r21  met
+flow_drc          <= 0         0            -            -            -               tt                   stock flow                       r21  met
+flow_setup        >= 0 ns      1087         -            -            -               tt                   stock flow                       r21  met
+flow_hold         >= 0 ns      907          -            -            -               tt                   stock flow                       r21  met
 ================  ===========  ===========  ===========  ===========  ==============  ===================  ===============================  ===  =============
 
 .. end table spec
 
-The run's verdict for signoff/hoonel.toml is SIGNOFF OPEN. Every row that has a bench is met, and the five rows without one (sndr and model_f0 of the real-number model, flow_drc, flow_setup and flow_hold of the controller flow) are listed in signoff/pending.
+The run's verdict for signoff/hoonel.toml is SIGNOFF OPEN. Every row of the specification is met. Of the project's own rows (section 5.4) only ctrl_reset_bbm is missed, and it is listed in signoff/pending.
 
 The depth_50 and depth_60 rows and the f0 rows hold the trim search's fit of the notch, not the lowest point of the AC grid. The function rows are the 10 Hz tone gain over the 50 Hz interferer gain, fitted to the end-of-track samples of v(samp) from 60 to 160 ms.
 
@@ -202,12 +202,12 @@ The rows judged on the mismatch samples read as follows at each seed, with the c
 row        1      2      3      4      5      6      7      8      9      10
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 trim code  14     17     14     16     18     12     16     19     12     12
-depth_50   85.7   67.6   67.9   65.9   62.4   91.1   62.0   73.1   73.5   73.5
-depth_60   67.7   78.5   62.9   76.0   67.5   69.7   66.7   65.5   75.2   64.7
-f0_50      0.066  0.156  0.342  0.339  0.165  0.087  0.003  0.204  0.018  0.007
-f0_60      0.245  0.309  0.491  0.211  0.305  0.275  0.101  0.462  0.011  0.049
-psrr_50    63.7   64.8   64.6   63.7   63.9   63.7   63.6   65.0   63.2   63.4
-psrr_60    63.7   64.8   64.6   63.8   63.9   63.8   63.6   65.1   63.2   63.4
+depth_50   85.9   67.5   67.9   65.9   62.3   90.3   61.9   73.1   73.4   73.6
+depth_60   67.8   78.5   62.8   75.8   67.4   69.8   66.7   65.5   75.6   64.8
+f0_50      0.118  0.204  0.294  0.388  0.212  0.039  0.046  0.155  0.030  0.042
+f0_60      0.304  0.365  0.433  0.267  0.362  0.219  0.043  0.403  0.045  0.105
+psrr_50    63.5   64.8   64.6   63.8   63.9   63.7   63.7   65.0   63.2   63.5
+psrr_60    63.6   64.8   64.7   63.8   63.9   63.8   63.7   65.0   63.3   63.5
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 .. end table samples
@@ -215,31 +215,38 @@ psrr_60    63.7   64.8   64.6   63.8   63.9   63.8   63.6   65.1   63.2   63.4
 5.4 Own rows
 ~~~~~~~~~~~~
 
-signoff/hoonel.toml adds the rows below for the trim range, the bias chain, the OTA's folding nodes, the controller's views and the rppd noise check of .noise.
+signoff/hoonel.toml adds the rows below for the trim range, the bias chain, the OTA's folding nodes, Cff, the controller's views and resets, the buffer's recovery from the sampler's kick and the rppd noise check of .noise.
 
 .. begin table own, generated by scripts/results_table.py from the run folder; edit the script, not the table
 
-===============  =========  =========  =========  =========  ============  =========  ===============================  ===  ======
-row              limit      tt         slow_cold  fast_hot   samples 1-10  worst at   source                           run  status
-===============  =========  =========  =========  =========  ============  =========  ===============================  ===  ======
-trim_span_low    <= 0.856   0.8541     0.8543     0.8535     -             slow_cold  extracted core                   r15  met
-trim_span_high   >= 1.149   1.156      1.155      1.156      -             slow_cold  extracted core                   r15  met
-dac_monotonic    >= 0       0.9967     0.9951     0.9866     -             fast_hot   schematic                        r15  met
-dac_step         <= 1.5     1.005      1.003      1.002      -             tt         schematic                        r15  met
-bias_drift       <= 0.5 %   0.030      0.081      0.215      -             fast_hot   schematic                        r15  met
-ota_fold_x       <= 10 mV   2.85       0.32       3.83       -             fast_hot   extracted core                   r15  met
-ota_fold_y       <= 10 mV   1.64       5.99       0.50       -             slow_cold  extracted core                   r15  met
-trim_monotonic   >= 1       1          1          1          -             tt         extracted core                   r15  met
-func_view_n2     >= 0.95 V  1.2        1.08       1.32       -             slow_cold  extracted core                   r15  met
-startup_view_n2  >= 0.95 V  1.2        1.08       1.32       -             slow_cold  extracted core                   r15  met
-func_view_vin    <= 0.1 V   6.82e-08   4.55e-09   2.7e-06    -             fast_hot   extracted core                   r15  met
-noise_rppd_low   >= 0.9     1          1          1          -             tt         extracted core, .noise estimate  r15  met
-noise_rppd_high  <= 1.1     1          1          1          -             tt         extracted core, .noise estimate  r15  met
-views_follow     <= 5 mV    0.29       0.26       3.40       -             fast_hot   extracted core                   r15  met
-views_distinct   >= 0 mV    6.15       5.14       4.56       -             fast_hot   extracted core                   r15  met
-views_replica    <= 0.05    1.454e-05  1.523e-06  7.998e-05  -             fast_hot   extracted core                   r15  met
-views_bbm        >= 0 ns    200987     200992     200991     -             tt         extracted core                   r15  met
-===============  =========  =========  =========  =========  ============  =========  ===============================  ===  ======
+==================  ===========  =========  =========  =========  ============  =========  ===============================  ===  ========================
+row                 limit        tt         slow_cold  fast_hot   samples 1-10  worst at   source                           run  status
+==================  ===========  =========  =========  =========  ============  =========  ===============================  ===  ========================
+trim_span_low       <= 0.856     0.8541     0.8543     0.8535     -             slow_cold  extracted core                   r21  met
+trim_span_high      >= 1.149     1.156      1.155      1.156      -             slow_cold  extracted core                   r21  met
+dac_monotonic       >= 0         0.9967     0.9951     0.9866     -             fast_hot   schematic                        r21  met
+dac_step            <= 1.5       1.005      1.003      1.002      -             tt         schematic                        r21  met
+bias_drift          <= 0.5 %     0.030      0.081      0.215      -             fast_hot   schematic                        r21  met
+ota_fold_x          <= 10 mV     2.86       0.32       3.83       -             fast_hot   extracted core                   r21  met
+ota_fold_y          <= 10 mV     1.64       5.99       0.50       -             slow_cold  extracted core                   r21  met
+cff_offset          <= 0.1 pF    0.04       -          -          -             tt         extracted core                   r21  met
+trim_monotonic      >= 1         1          1          1          -             tt         extracted core                   r21  met
+func_view_n2        >= 0.95 V    1.2        1.08       1.32       -             slow_cold  extracted core                   r21  met
+startup_view_n2     >= 0.95 V    1.2        1.08       1.32       -             slow_cold  extracted core                   r21  met
+func_view_vin       <= 0.1 V     6.82e-08   4.55e-09   2.7e-06    -             fast_hot   extracted core                   r21  met
+noise_rppd_low      >= 0.9       1          1          1          -             tt         extracted core, .noise estimate  r21  met
+noise_rppd_high     <= 1.1       1          1          1          -             tt         extracted core, .noise estimate  r21  met
+views_follow        <= 5 mV      0.29       0.26       3.40       -             fast_hot   extracted core                   r21  met
+views_distinct      >= 0 mV      6.15       5.14       4.55       -             fast_hot   extracted core                   r21  met
+views_replica       <= 0.05      1.454e-05  1.524e-06  7.993e-05  -             fast_hot   extracted core                   r21  met
+views_bbm           >= 0 ns      200987     200992     200991     -             tt         extracted core                   r21  met
+buffer_kick         10 to 20 mV  14.28      14.29      13.97      -             fast_hot   schematic                        r21  met
+buffer_settle       <= 500 us    165.4      199.4      134.1      -             slow_cold  schematic                        r21  met
+buffer_track_error  <= 1 mV      0.0043     0.02       0.0006     -             slow_cold  schematic                        r21  met
+ctrl_reset_normal   <= 100 ns    1          2          1          -             slow_cold  schematic                        r21  met
+ctrl_reset_bbm      >= 0 ns      0.019      0.14       -0.063     -             fast_hot   schematic                        r21  missed (signoff/pending)
+ctrl_reset_stray    <= 0.1       0.002566   0.00214    0.003289   -             fast_hot   schematic                        r21  met
+==================  ===========  =========  =========  =========  ============  =========  ===============================  ===  ========================
 
 .. end table own
 
@@ -255,20 +262,20 @@ hoonel_ota and hoonel_caps have configurations of their own, signoff/hoonel_ota.
 =============  ==========  ========  =====  =========  ========  =========  ===  ======
 configuration  row         limit     tt     slow_cold  fast_hot  source     run  status
 =============  ==========  ========  =====  =========  ========  =========  ===  ======
-hoonel_caps    caps_ratio  <= 0.5 %  0.027  0.025      0.030     extracted  r15  met
-hoonel_ota     ota_gain    >= 60 dB  85.8   73.2       73.2      extracted  r15  met
+hoonel_caps    caps_ratio  <= 0.5 %  0.027  0.025      0.030     extracted  r21  met
+hoonel_ota     ota_gain    >= 60 dB  86.8   77.6       74.6      extracted  r21  met
 =============  ==========  ========  =====  =========  ========  =========  ===  ======
 
 .. end table blocks
 
-In run r15 hoonel_ota passes DRC with no violation and LVS with 210 devices and 8 ports matched, and its verdict is SIGNOFF PASS. hoonel_caps passes LVS with 49 devices and 4 ports matched and catches its planted fault caps_unit_swap (caps_ratio 4.32 % at slow_cold), and its verdict is SIGNOFF OPEN. The open item is the kit's recommended rule MIM.gR, a chip total of 174800 um2 of MIM against 284997.5 um2 in the drawn array, which is listed in signoff/pending (doc/notes/caps-mim-area.md).
+In run r21 hoonel_ota passes DRC with no violation and LVS with 210 devices and 8 ports matched, and its verdict is SIGNOFF PASS. hoonel_caps passes LVS with 49 devices and 4 ports matched and catches its planted fault caps_unit_swap (caps_ratio 4.32 % at slow_cold), and its verdict is SIGNOFF OPEN. The open item is the kit's recommended rule MIM.gR, a chip total of 174800 um2 of MIM against 284997.5 um2 in the drawn array, which is listed in signoff/pending (doc/notes/caps-mim-area.md).
 
-The planted fault buffer_bias_ten_units of signoff/hoonel.toml (XN0b and XN0a of the bias chain ten times as wide) is caught by the power row, with 1.789 uW at tt against the 1 uW limit.
+The planted fault buffer_bias_ten_units of signoff/hoonel.toml (XN0b and XN0a of the bias chain ten times as wide) is caught by the power row, with 1.766 uW at tt against the 1 uW limit.
 
 6. Curves
 ---------
 
-The curves below are drawn by scripts/plots.py from the data files of the benches of run r15 at the three corners. They come from the extracted core (hoonel_ota and hoonel_caps extracted, the other blocks schematic), at the code that each bench's trim search found at 27 C for its corner.
+The curves below are drawn by scripts/plots.py from the data files of the benches of run r21 at the three corners. They come from the extracted core (hoonel_ota and hoonel_caps extracted, the other blocks schematic), at the code that each bench's trim search found at 27 C for its corner.
 
 6.1 Notch
 ~~~~~~~~~
@@ -276,7 +283,7 @@ The curves below are drawn by scripts/plots.py from the data files of the benche
 .. figure:: plots/notch.png
    :width: 100%
 
-   Trimmed notch at out, 50 Hz and 60 Hz settings (trim bench, trimmed_50.dat and trimmed_60.dat, run r15, extracted core). The legend gives the code and the trim search's fit of f0 and depth. The AC grid has 100 points a decade, so the drawn minimum is shallower than the fitted depth.
+   Trimmed notch at out, 50 Hz and 60 Hz settings (trim bench, trimmed_50.dat and trimmed_60.dat, run r21, extracted core). The legend gives the code and the trim search's fit of f0 and depth. The AC grid has 100 points a decade, so the drawn minimum is shallower than the fitted depth.
 
 Over 0.5 to 25 Hz and 120 to 250 Hz the gain stays within 0.44 dB of the 1 Hz gain at every corner (row passband_50).
 
@@ -286,7 +293,7 @@ Over 0.5 to 25 Hz and 120 to 250 Hz the gain stays within 0.44 dB of the 1 Hz ga
 .. figure:: plots/transient.png
    :width: 100%
 
-   v(samp) at the ADC sampler with a 10 mV 10 Hz tone and a 10 mV 50 Hz interferer (peak), from the operating point (func bench, func.dat, run r15, extracted core). The upper plot holds the end-of-track samples at the three corners, the lower one two sampler periods of the record at tt.
+   v(samp) at the ADC sampler with a 10 mV 10 Hz tone and a 10 mV 50 Hz interferer (peak), from the operating point (func bench, func.dat, run r21, extracted core). The upper plot holds the end-of-track samples at the three corners, the lower one two sampler periods of the record at tt.
 
 6.3 Noise
 ~~~~~~~~~
@@ -294,7 +301,7 @@ Over 0.5 to 25 Hz and 120 to 250 Hz the gain stays within 0.44 dB of the 1 Hz ga
 .. figure:: plots/noise.png
    :width: 100%
 
-   Output noise density at out from .noise with the ADC sampler attached, both settings (noise bench, noise50_noise.dat and noise60_noise.dat, run r15, extracted core). The legend gives the estimate of rows noise_50 and noise_60.
+   Output noise density at out from .noise with the ADC sampler attached, both settings (noise bench, noise50_noise.dat and noise60_noise.dat, run r21, extracted core). The legend gives the estimate of rows noise_50 and noise_60.
 
 The density peaks near f0, where the loop's own noise is shaped by the Q = 2 band-pass, and the sampler folds the density above 500 Hz into the band. fast_hot is the worst corner (47.7 uVrms at both settings).
 
@@ -327,7 +334,7 @@ The loop's white noise (pair, stacks and load) is about 55 % of the total and sc
 .. figure:: plots/rejection.png
    :width: 100%
 
-   1 Hz signal gain over the gain from vdd (left) and from vcm (right) to out, 1 Hz to 200 kHz, both settings (psrr bench, psrr50_*.dat and psrr60_*.dat, run r15, extracted core). The dashed line is the 36 dB limit of the psrr rows at 50 and 60 Hz.
+   1 Hz signal gain over the gain from vdd (left) and from vcm (right) to out, 1 Hz to 200 kHz, both settings (psrr bench, psrr50_*.dat and psrr60_*.dat, run r21, extracted core). The dashed line is the 36 dB limit of the psrr rows at 50 and 60 Hz.
 
 The supply rejection is lowest near f0, 59.9 dB at fast_hot and 50 Hz. vcm reaches out at about 0 dB up to 1 kHz, which is why the port table asks for a vcm with 40 dB less mains ripple than vdd.
 
@@ -339,19 +346,19 @@ The drawn core is hoonel_ota and hoonel_caps, each built by `make layout` from i
 .. figure:: plots/layout.png
    :width: 100%
 
-   hoonel_ota (left) and hoonel_caps (right) from build/layout, built by make layout at commit 25a1a84. The drawing is the same as the one that run r15 extracted.
+   hoonel_ota (left) and hoonel_caps (right) from build/layout, built by make layout at commit eee4b89. The drawing is the same as the one that run r21 extracted.
 
-signoff reads 3093.2 um2 for hoonel_ota and 456000 um2 for hoonel_caps in run r15. The project's rule script (`make rules`, LU.b and the wide-metal spacing) found no violation in either in the same run.
+signoff reads 3093.2 um2 for hoonel_ota and 456000 um2 for hoonel_caps in run r21. The project's rule script (`make rules`, LU.b and the wide-metal spacing) found no violation in either in the same run.
 
 8. Real-number model
 --------------------
 
-The real-number SystemVerilog model of the biquad and buffer (model/hoonel_model.sv) runs in Icarus with a 10 us step. The model bench fits it at each corner to block runs of the extracted core at the trimmed code and the corner's temperature, and compares its notch with the whole circuit's AC notch at the same code and temperature. In run r15 sndr reads 42.4, 42.7 and 41.6 dB and model_f0 0.159, 0.117 and 0.210 % at tt, slow_cold and fast_hot (section 5). The model's equations, its fits and its long records (SNDR against amplitude and a 32 s spectrum, outside CI) are described in doc/model.rst.
+The real-number SystemVerilog model of the biquad and buffer (model/hoonel_model.sv) runs in Icarus with a 10 us step. The model bench fits it at each corner to block runs of the extracted core at the trimmed code and the corner's temperature, and compares its notch with the whole circuit's AC notch at the same code and temperature. In run r21 sndr reads 42.4, 42.7 and 41.6 dB and model_f0 0.208, 0.144 and 0.300 % at tt, slow_cold and fast_hot (section 5). The model's equations, its fits and its long records (SNDR against amplitude and a 32 s spectrum, outside CI) are described in doc/model.rst.
 
 9. Controller flow
 ------------------
 
-hoonel_ctrl goes from the same SystemVerilog through the kit's stock OpenROAD flow for sg13g2_stdcell (flow/run.sh), with the slow and fast corners and a 5 % derate on the tester's strobe and rst_n edges. In run r15 the routed block has no routing violation, and its worst setup and hold slacks are 1087 and 907 ns (rst_n recovery and removal). The flow script, its constraints and its results are described in doc/flow.rst.
+hoonel_ctrl goes from the same SystemVerilog through the kit's stock OpenROAD flow for sg13g2_stdcell (flow/run.sh), with the slow and fast corners and a 5 % derate on the tester's strobe and rst_n edges. In run r21 the routed block has no routing violation, and its worst setup and hold slacks are 1087 and 907 ns (rst_n recovery and removal). The flow script, its constraints and its results are described in doc/flow.rst.
 
 10. Departures from the plan
 ----------------------------

@@ -132,7 +132,11 @@ def number(value, unit):
     style = FORMATS.get(unit, ".4g")
     if style == ".1f" and abs(value) < 10:
         style = ".2f"
-    return format(value, style)
+    text = format(value, style)
+    # a small figure that the fixed format rounds to zero keeps two digits and its sign
+    if value != 0 and float(text) == 0:
+        text = format(value, ".2g")
+    return text
 
 
 def limit_text(row):
@@ -161,6 +165,8 @@ def status_of(row, verdict, pending, config):
         if f"{config}:spec:{row['name']}" not in pending:
             raise RunError(f"row {row['name']} has no bench and is not in signoff/pending")
         return "not yet built (signoff/pending)"
+    if f"{config}:spec:{row['name']}" in pending:
+        return "missed (signoff/pending)"
     return "missed"
 
 
