@@ -6,11 +6,9 @@
 # that the trim search finds at 27 C. The bench prints the drawn Cff, the extra
 # that gives the deepest notch and that depth.
 
-import re
-from pathlib import Path
-
 import hoonel_bench as bench
 from hoonel_tester import Sweep, notch_depth_db
+from noise_breakdown import subcircuits
 
 # cap_cmim area density of the kit, fF/um2
 MIM_DENSITY = 1.5
@@ -19,17 +17,12 @@ FINE_STEP_PF = 0.04
 
 
 def drawn_cff_pf():
-    """Cff from the hoonel_caps netlist that the run simulates: the MIM device from n1 to vin."""
-    text = re.sub(r"\n\+", " ", Path(bench.environment()["netlist"]).read_text())
-    body = re.search(r"^\.subckt hoonel_caps (.*?)^\.ends", text, re.M | re.S | re.I)
-    if body is None:
+    """Cff from the hoonel_caps netlist that the run simulates: the MIM devices from n1 to vin."""
+    cell = subcircuits(bench.environment()["netlist"]).get("hoonel_caps")
+    if cell is None:
         raise bench.BenchError("no hoonel_caps in the simulated netlist")
-    area = 0.0
-    for line in body.group(1).splitlines():
-        words = line.lower().split()
-        if len(words) > 3 and words[0].startswith("x") and {words[1], words[2]} == {"n1", "vin"}:
-            sizes = dict(word.split("=", 1) for word in words if "=" in word)
-            area += float(sizes["w"].rstrip("u")) * float(sizes["l"].rstrip("u"))
+    area = sum(float(params["w"].rstrip("u")) * float(params["l"].rstrip("u"))
+               for _, nodes, _, params in cell["items"] if set(nodes[:2]) == {"n1", "vin"})
     if area == 0:
         raise bench.BenchError("hoonel_caps has no capacitor from n1 to vin")
     return MIM_DENSITY * area / 1000
