@@ -14,7 +14,7 @@ The loop holds two integrators. C1 (197 pF) is grounded at n1, and C2 (197 pF) f
 
     H(s) = (s^2 C1 C2 + g1 g2) / (s^2 C1 C2 + s gQ C1 + g1 g2),   w0 = g/C,   Q = 2
 
-Every gm cell is the same unit OTA (hoonel_ota), a PMOS-input recycling folded cascode with 1:3 NMOS mirrors. All of its devices run in weak inversion, so the transconductance tracks the PTAT reference current. A band-pass tap of two more units drives nbp = vin - n2, whose peak lies at the pole frequency. Cff (1.54 pF from vin to n1, set on the extracted core) cancels the excess phase of the loop OTAs. A two-stage Miller follower with an rppd and cap_cmim low-pass (1.0 MOhm, 60.5 pF) drives the ADC sampler, and a transmission-gate multiplexer puts n2, vin or nbp on the buffer input. A settle cell holds n1 at vcm and n2 at vin from power-up until the bias chain has run a timer out, so the loop starts at its operating point instead of slewing from the all-off state (section 4.1).
+Every gm cell is the same unit OTA (hoonel_ota), a PMOS-input recycling folded cascode with 1:3 NMOS mirrors. All of its devices run in weak inversion, so the transconductance tracks the PTAT reference current. A band-pass tap of two more units drives nbp = vin - n2, whose peak lies at the pole frequency. Cff (1.54 pF from vin to n1, set on the extracted core) cancels the excess phase of the loop OTAs. A two-stage Miller follower with an rppd and cap_cmim low-pass (1.0 MOhm, 60.5 pF) drives the ADC sampler, and a transmission-gate multiplexer puts n2, vin or nbp on the buffer input. A settle cell holds n1 at vcm and n2 at vin from power-up until the bias chain has run a timer out, so after a fast supply ramp the loop starts at its operating point instead of slewing from the all-off state (section 4.1).
 
 2. Ports
 --------
@@ -88,7 +88,7 @@ The tester holds atb at 0.6 V in the REPLICA view, where the gate current of the
 4.1 Start-up
 ~~~~~~~~~~~~
 
-At power-up the timer node of hoonel_settle starts at vss, so the hold switches close as the supply ramps. n1 is held at vcm through 200 kOhm and n2 at vin, which also empties C2. The timer is charged by half a unit tail current from vbp, so it runs only once the reference current and the bias chain are up, and the hold ends when it crosses an inverter threshold. The loop then starts within a fraction of a mV of its operating point, and out settles within a few sampler periods. The hold does not depend on rst_n, so a reset of the test mode never disturbs the filter. The sequence is listed below (startup bench of run r21, extracted core, supply ramp of 100 us with iref, vcm and the pins ramping with it).
+At power-up the timer node of hoonel_settle starts at vss, so the hold switches close as the supply ramps. n1 is held at vcm through 200 kOhm and n2 at vin, which also empties C2. The timer is charged by half a unit tail current from vbp, and the hold ends when it crosses an inverter threshold. The timer runs as soon as the bias chain conducts, which during a slow supply ramp is well before the supply is up. After a supply ramp of 100 us the loop starts within a fraction of a mV of its operating point, and out settles within a few sampler periods. The hold does not depend on rst_n, so a reset of the test mode never disturbs the filter. The sequence is listed below for that ramp alone (startup bench of run r21, extracted core, supply ramp of 100 us with iref, vcm and the pins ramping with it). With a 10 ms supply ramp the hold ends during the ramp, the 1.5 ms settling fails and out slews to its operating point as it would without the hold.
 
 =====================================  =========================================================
 event                                  time

@@ -242,5 +242,9 @@ The landing with the drawn OTA and capacitor array, the real-number model and th
 |     |                                      |          | the array stays at 24 units. Cff is set |                                           |
 |     |                                      |          | by a bench on the transistors           |                                           |
 +-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
+| E8  | 1.5 ms settling was claimed for any  | low      | The text names the 100 us ramp and says | Not covered by a bench                    |
+|     | supply ramp, but a 10 ms ramp ends   |          | that 10 ms fails                        |                                           |
+|     | the hold during the ramp             |          |                                         |                                           |
++-----+--------------------------------------+----------+-----------------------------------------+-------------------------------------------+
 
 The trim search's local best is repaired as well: where the chosen code lies within six codes of the most significant carry, both codes of the carry are measured, so a carry that steps backwards cannot hide a better code (tests/test_trim.py, test_local_best_below_a_backward_carry, which was a listed miss).

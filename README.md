@@ -1,6 +1,6 @@
 # Hoonel
 
-Hoonel is a 50/60 Hz mains notch for the ECG channel of a wearable SoC on IHP SG13G2. A gm-C Tow-Thomas biquad of weak-inversion recycling folded cascode OTAs sits between the instrumentation amplifier and a 10-bit SAR ADC, passes 0.5 to 250 Hz, notches 50 or 60 Hz after a 5-bit trim and draws about 0.27 uW from 1.2 V. At power-up a settle cell holds the integrators at their operating point until the bias chain is up, so the output settles in about 1.5 ms. A test mode puts the notch node, the input or a band-pass node on the output and a replica tail current on the test bus. The datasheet is doc/datasheet.rst and the review table doc/design_review.rst.
+Hoonel is a 50/60 Hz mains notch for the ECG channel of a wearable SoC on IHP SG13G2. A gm-C Tow-Thomas biquad of weak-inversion recycling folded cascode OTAs sits between the instrumentation amplifier and a 10-bit SAR ADC, passes 0.5 to 250 Hz, notches 50 or 60 Hz after a 5-bit trim and draws about 0.27 uW from 1.2 V. At power-up a settle cell holds the integrators at their operating point until a timer run from the bias chain ends, so the output settles in about 1.5 ms after a supply ramp of 100 us (startup bench of run r21, extracted core). With a 10 ms supply ramp the hold ends during the ramp and this fails, and out then slews to its operating point as it would without the hold. A test mode puts the notch node, the input or a band-pass node on the output and a replica tail current on the test bus. The datasheet is doc/datasheet.rst and the review table doc/design_review.rst.
 
 ```
              iref  trim[4:0] sel60          rst_n strobe
