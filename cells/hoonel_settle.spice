@@ -9,8 +9,8 @@
 * ------------------------------------------------------------------------------
 * t starts at vss with the supply and charges as soon as the chain conducts and
 * drives vbp, which during a slow supply ramp is well before the supply is up.
-* After a fast ramp the hold lasts 0.8 to 2 ms from the tail currents. With iref
-* absent the timer never runs out and the integrators stay held.
+* After a fast ramp the hold lasts 0.8 to 2 ms once the tail currents are up.
+* With iref absent the timer never runs out and the integrators stay held.
 * There is no reset device on t: every lv NMOS that could discharge it leaks
 * 0.2 to 3 nA at ff 70 C, more than the timer supplies.
 XPc1   tc1    vbp    vdd    vdd  sg13_lv_pmos w=0.5u  l=40u   ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ tail unit
